@@ -1,0 +1,222 @@
+# =============================================================================
+# cells/optical_sensor/layout.py
+# Layout generator of the four-transistor optical sensor
+# =============================================================================
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import laygo2
+from laygo2.object.physical import Pin, Text
+
+from taclight.export import write_gds
+from taclight.tech import grids
+from taclight.tech import rules as r
+from taclight.tech import templates as t
+from taclight.tech.templates import box
+
+CELL = "optical_sensor"
+HERE = Path(__file__).resolve().parent
+DEVICES = ("MD", "MS", "MN", "MP")
+MAX_SITES = 12
+
+# -----------------------------------------------------------------------------
+# Row geometry (nm)
+# -----------------------------------------------------------------------------
+
+NDIFF_BOTTOM = 235
+PDIFF_TOP    = 2485
+GATE_TRACK   = 3                        # li1 track of the gate contacts and pins
+EDGE_DIFF    = r.DIFF_SPACE // 2 + 5    # diffusion to cell edge, so that abutted cells keep difftap.3
+NWELL_BOTTOM = 1305
+NWELL_OVER   = 190                      # n-well beyond the cell sides and top, as in the kit's cells
+RAIL_LI      = 85
+RAIL_MET1    = 240
+# licon.9: Magic's 235 nm poly contact to p-diffusion less the 125 nm psdm enclosure
+PLICON_SPACE_PSDM = r.PLICON_SPACE_PDIFF - r.IMPLANT_ENCLOSE_DIFF
+
+
+class SizeError(ValueError):
+    pass
+
+
+def read_sizes(path):
+    """Device sizes from a TOML file, checked for every device and key."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: size file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: not valid TOML ({error})") from None
+    sizes = {}
+    for device in DEVICES:
+        entry = data.get(device)
+        if not isinstance(entry, dict):
+            raise SizeError(f"{path}: no [{device}] table")
+        try:
+            sizes[device] = {key: r.check_grid(entry[key], f"{device}.{key}") for key in ("w", "l")}
+        except KeyError as error:
+            raise SizeError(f"{path}: [{device}] has no {error.args[0]}") from None
+        except (TypeError, ValueError) as error:
+            raise SizeError(f"{path}: [{device}] {error}") from None
+    extra = sorted(set(data) - set(DEVICES))
+    if extra:
+        raise SizeError(f"{path}: unknown device(s) {', '.join(extra)}")
+    return sizes
+
+
+def track_at_or_after(x):
+    """Smallest li1 vertical track at or right of x."""
+    k = -(-(x - grids.LI1_OFFSET_X) // grids.LI1_PITCH_X)
+    return grids.LI1_OFFSET_X + k * grids.LI1_PITCH_X
+
+
+# -----------------------------------------------------------------------------
+# Generator
+# -----------------------------------------------------------------------------
+
+def generate(sizes):
+    ms, mp, mn, md = (t.Mos(kind, sizes[name]) for kind, name in
+                      (("pmos", "MS"), ("pmos", "MP"), ("nmos", "MN"), ("nmos", "MD")))
+    if mn.w > mp.w or md.w > 650 or mn.w > 650 or mp.w > 1000 or ms.w > 1000:
+        raise SizeError("device widths do not fit the row (nmos up to 650 nm, pmos up to 1000 nm, MN not wider than MP)")
+    if mn.l != mp.l:
+        raise SizeError("MN and MP share one gate, so their lengths must be equal")
+
+    # x plan: MS (drain, gate, source) then MP; MD under the source end of MS, MN under MP
+    sn_x = ms.region_x(1)                                # SN column relative to MS
+    mp_left = ms.length + r.DIFF_SPACE                   # MP relative to MS
+    alarm_x = mp_left + mp.region_x(1)
+    x_ms = max(EDGE_DIFF, r.HVTP_SPACE_PFET - ms.gate_x(0))
+    x_ms += (track_at_or_after(x_ms + alarm_x) - (x_ms + alarm_x))
+    x_mp = x_ms + mp_left
+    x_md = x_ms + sn_x - md.region_x(1)
+    if x_md + md.length + r.DIFF_SPACE > x_mp:
+        raise SizeError("MD and MN diffusions overlap; MD is too long for the space under MS")
+    right = max(x_mp + mp.length + EDGE_DIFF, x_mp + mp.gate_x(0) + mp.l + r.HVTP_SPACE_PFET)
+    sites = grids.sites(right)
+    if sites > MAX_SITES:
+        raise SizeError(f"cell needs {sites} sites, more than {MAX_SITES}")
+    width = sites * grids.SITE_WIDTH
+
+    y_ms, y_mp = PDIFF_TOP - ms.w, PDIFF_TOP - mp.w
+    y_n = NDIFF_BOTTOM
+    dsn = laygo2.object.database.Design(name=CELL, libname=t.LIBNAME)
+
+    # devices
+    placed = {}
+    for name, device, template, x, y in (("MS", ms, t.pmos, x_ms, y_ms), ("MP", mp, t.pmos, x_mp, y_mp),
+                                         ("MD", md, t.nmos, x_md, y_n), ("MN", mn, t.nmos, x_mp, y_n)):
+        inst = template.generate(name=name, params=sizes[name])
+        placed[name] = (x, y, device)
+        dsn.place(inst=inst, grid=grids.fine, mn=[x // r.GRID, y // r.GRID])
+
+    def column(name, region):
+        x, y, device = placed[name]
+        low, high = device.li_span()
+        return x + device.region_x(region), y + low, y + high
+
+    def strap(x, y0, y1, layer="li1", width=r.LI_WIDTH):
+        dsn.append(box(x - width // 2, min(y0, y1), x + width // 2, max(y0, y1), layer))
+
+    # gate contacts in the band between the rows
+    gate_y = grids.LI1_OFFSET_Y + GATE_TRACK * grids.LI1_PITCH_Y
+    half_licon = r.LICON_SIZE // 2
+    pad_y0, pad_y1 = gate_y - half_licon - r.POLY_ENCLOSE_LICON_1D, gate_y + half_licon + r.POLY_ENCLOSE_LICON_1D
+
+    def gate_contact(x):
+        via = t.via_poly_li1.generate(params={"axis": "y"})
+        dsn.place(inst=via, grid=grids.fine, mn=[x // r.GRID, gate_y // r.GRID])
+        half_npc = half_licon + r.NPC_ENCLOSE_LICON
+        dsn.append(box(x - half_npc, gate_y - half_npc, x + half_npc, gate_y + half_npc, "npc"))
+
+    # EN_B: MS gate down to MD gate, contact left of it on a track
+    gate_ms0 = x_ms + ms.gate_x(0)
+    gate_md0 = x_md + md.gate_x(0)
+    dsn.append(box(gate_md0, y_n + md.w, gate_md0 + md.l, y_ms - r.POLY_EXTEND_GATE, "poly"))
+    vgnd_ms = column("MS", 0)
+    en_x = track_at_or_after(vgnd_ms[0] + r.LI_WIDTH + r.LI_SPACE)
+    if en_x + r.LI_WIDTH // 2 + r.LI_SPACE > column("MS", 1)[0] - r.LI_WIDTH // 2:
+        raise SizeError("no li1 track for the EN_B contact between the MS drain and SN")
+    gate_contact(en_x)
+    dsn.append(box(en_x - half_licon - r.POLY_ENCLOSE_LICON, pad_y0, gate_md0 + md.l, pad_y1, "poly"))
+
+    # SN: MS source, MD drain and the inverter gate
+    sn = column("MS", 1)
+    md_drain = column("MD", 1)
+    if sn[0] != md_drain[0]:
+        raise SizeError("MS source and MD drain are not aligned")
+    strap(sn[0], md_drain[1], sn[2])
+    gate_mp0 = x_mp + mp.gate_x(0)
+    dsn.append(box(gate_mp0, y_n + mn.w, gate_mp0 + mp.l, y_mp - r.POLY_EXTEND_GATE, "poly"))
+    sn_contact = x_mp + mp.region_x(0)
+    gate_contact(sn_contact)
+    dsn.append(box(sn_contact - half_licon - r.POLY_ENCLOSE_LICON, pad_y0, gate_mp0 + mp.l, pad_y1, "poly"))
+    dsn.append(box(sn[0] - r.LI_WIDTH // 2, gate_y - half_licon, sn_contact, gate_y + half_licon, "li1"))
+    dsn.append(Text(xy=[[sn[0], gate_y], [sn[0], gate_y]], layer=["li1", "label"], text="SN"))
+
+    # ALARM_B: MP drain to MN drain
+    alarm = column("MP", 1)
+    strap(alarm[0], column("MN", 1)[1], alarm[2])
+
+    # supplies: sources to the rails
+    for name, region, rail in (("MS", 0, 0), ("MD", 0, 0), ("MN", 0, 0), ("MP", 0, grids.ROW_HEIGHT)):
+        x, y0, y1 = column(name, region)
+        strap(x, rail, y1 if rail == 0 else y0)
+    for y in (0, grids.ROW_HEIGHT):
+        dsn.append(box(0, y - RAIL_LI, width, y + RAIL_LI, "li1"))
+        for k in range(sites):
+            via = t.via_li1_met1.generate(params={"axis": "x"})
+            dsn.place(inst=via, grid=grids.fine, mn=[(grids.LI1_OFFSET_X + k * grids.SITE_WIDTH) // r.GRID, y // r.GRID])
+
+    # implant bands over each row, so that device implants merge
+    psdm_bottom = gate_y + half_licon + PLICON_SPACE_PSDM
+    nsdm_top = y_n + max(md.w, mn.w) + r.IMPLANT_ENCLOSE_DIFF
+    if psdm_bottom > min(y_ms, y_mp) - r.IMPLANT_ENCLOSE_DIFF:
+        raise SizeError("pmos devices reach the gate contact band")
+    dsn.append(box(0, psdm_bottom, width, grids.ROW_HEIGHT + NWELL_OVER, "psdm"))
+    dsn.append(box(0, -NWELL_OVER, width, nsdm_top, "nsdm"))
+
+    # wells, boundary
+    dsn.append(box(-NWELL_OVER, NWELL_BOTTOM, width + NWELL_OVER, grids.ROW_HEIGHT + NWELL_OVER, "nwell"))
+    dsn.append(box(0, 0, width, grids.ROW_HEIGHT, "prBoundary"))
+
+    # pins
+    for m, name in ((en_x, "EN_B"), (alarm[0], "ALARM_B")):
+        dsn.append(grids.crossing_pin(grids.li1, name, grids.li1.mn([m, gate_y])))
+    dsn.append(Pin(name="VGND", xy=[[0, -RAIL_MET1], [width, RAIL_MET1]], layer=["met1", "pin"], netname="VGND"))
+    dsn.append(Pin(name="VPWR", xy=[[0, grids.ROW_HEIGHT - RAIL_MET1], [width, grids.ROW_HEIGHT + RAIL_MET1]],
+                   layer=["met1", "pin"], netname="VPWR"))
+    well_x = grids.LI1_OFFSET_X
+    dsn.append(Pin(name="VPB", xy=[[well_x - 85, grids.ROW_HEIGHT - 85], [well_x + 85, grids.ROW_HEIGHT + 85]],
+                   layer=["nwell", "pin"], netname="VPB"))
+    dsn.append(Pin(name="VNB", xy=[[well_x - 85, -85], [well_x + 85, 85]], layer=["pwell", "pin"], netname="VNB"))
+    return dsn, width
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the optical sensor GDS.")
+    parser.add_argument("--sizes", default=HERE / "sizes.toml", help="device size file (TOML, nm)")
+    parser.add_argument("--out", required=True, help="GDS file to write")
+    args = parser.parse_args(argv)
+    try:
+        dsn, width = generate(read_sizes(args.sizes))
+    except SizeError as error:
+        print(f"layout.py: error: {error}", file=sys.stderr)
+        return 2
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    write_gds(dsn, args.out, CELL)
+    print(f"{CELL}: {width / 1000:.2f} um x {grids.ROW_HEIGHT / 1000:.2f} um "
+          f"({width // grids.SITE_WIDTH} sites), written to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+# sizes file with a broken table header
+[MD
+w = 420

@@ -1,0 +1,12 @@
+# MP without its length
+[MD]
+w = 420
+l = 150
+[MS]
+w = 420
+l = 2000
+[MN]
+w = 420
+l = 150
+[MP]
+w = 840

@@ -1,0 +1,63 @@
+# =============================================================================
+# tests/test_layout.py
+# Optical sensor generator and its size file
+# =============================================================================
+
+import importlib.util
+
+import klayout.db as kdb
+import pytest
+
+
+@pytest.fixture(scope="module")
+def sensor():
+    from conftest import ROOT
+
+    spec = importlib.util.spec_from_file_location("sensor_layout", ROOT / "cells" / "optical_sensor" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_committed_sizes_give_a_row_cell(sensor, tmp_path, capsys):
+    out = tmp_path / "optical_sensor.gds"
+    assert sensor.main(["--out", str(out)]) == 0
+    assert "2.72 um" in capsys.readouterr().out
+
+    layout = kdb.Layout()
+    layout.read(str(out))
+    top = layout.cell("optical_sensor")
+    labels = {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text()}
+    assert {"EN_B", "ALARM_B", "VPWR", "VGND", "VPB", "VNB", "SN"} <= labels
+    boundary = [shape.bbox() for shape in top.shapes(layout.find_layer(235, 4)).each()]
+    assert len(boundary) == 1 and boundary[0].height() == 2720 and boundary[0].width() <= 12 * 460
+
+
+def test_pins_sit_on_li1_track_crossings(sensor, root):
+    dsn, _ = sensor.generate(sensor.read_sizes(root / "cells" / "optical_sensor" / "sizes.toml"))
+    for name in ("EN_B", "ALARM_B"):
+        (x0, y0), (x1, y1) = dsn.pins[name].xy.tolist()
+        assert ((x0 + x1) // 2 - 230) % 460 == 0 and ((y0 + y1) // 2 - 170) % 340 == 0, name
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizes_missing.toml", "size file not found"),
+    ("sizes_garbled.toml", "not valid TOML"),
+    ("sizes_no_ms.toml", r"no \[MS\] table"),
+    ("sizes_no_length.toml", r"\[MP\] has no l"),
+    ("sizes_off_grid.toml", "off the 5 nm"),
+])
+def test_bad_size_files_fail_with_a_clear_error(sensor, cases, case, message):
+    with pytest.raises(sensor.SizeError, match=message):
+        sensor.read_sizes(cases / case)
+
+
+def test_bad_size_file_fails_on_the_command_line(sensor, cases, tmp_path, capsys):
+    assert sensor.main(["--sizes", str(cases / "sizes_garbled.toml"), "--out", str(tmp_path / "x.gds")]) == 2
+    assert "not valid TOML" in capsys.readouterr().err
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_too_long_ms_fails_the_site_limit(sensor, cases):
+    with pytest.raises(sensor.SizeError, match="more than 12"):
+        sensor.generate(sensor.read_sizes(cases / "sizes_long_ms.toml"))

@@ -1,0 +1,70 @@
+# taclight sensors
+
+Laser fault injection sensor cells for SKY130, placed among the
+sky130_fd_sc_hd cells they protect. The cells are drawn with `taclight`, the
+project's layout library on laygo2, and signed off with `signoff`.
+
+## Cells
+
+The sizes below were printed by `make` (the line `optical_sensor: ... sites`),
+from `cells/optical_sensor/sizes.toml` as committed.
+
+| cell | what it is | size | sites |
+|---|---|---|---|
+| optical_sensor | four-transistor optical sensor (MD reset, MS photodiode and recovery, MN/MP alarm inverter), tapless row cell | 4.60 um x 2.72 um | 10 |
+
+Its ports follow the kit's conventions.
+
+| port | direction | meaning |
+|---|---|---|
+| EN_B | input | high resets the sensing node SN to ground, low arms the sensor |
+| ALARM_B | output | low while light has raised SN above the inverter trip point |
+| VPWR, VGND | supply | met1 rails on the cell's top and bottom edges |
+| VPB, VNB | bulk | n-well and substrate, tied by the row's tap cells |
+
+Each cell has a folder under `cells/` with its xschem schematic and symbol,
+the netlist written from the schematic (committed), the layout generator
+`layout.py`, the LEF abstract written by Magic from the GDS (committed) and a
+behavioural Verilog model.
+
+## Set-up
+
+On a fresh machine with the tools listed below, two commands do everything:
+
+    make        # builds every view of every cell into build/ and prints the cell sizes
+    make test   # everything CI runs: pytest, the size check and signoff run on every cell
+
+`make` creates a Python virtual environment in `build/venv` and installs the
+package with its dependencies from PyPI, among them laygo2 0.6.9 (pinned in
+`pyproject.toml`). After a change to a schematic or layout, `make views`
+copies the built netlist and LEF over the committed ones.
+
+## Tools
+
+The project needs these tools on PATH, with the SKY130 kit (sky130A) under
+`$PDK_ROOT`:
+
+| tool | used for |
+|---|---|
+| python3 (3.11 or newer) | layout library, generators, tests |
+| xschem | netlist from the schematic |
+| magic | LEF abstract |
+| iverilog | compile test of the Verilog models |
+| signoff | the project's sign-off: DRC, LVS, extraction, LEF, specification rows |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which
+CI prints. The limits and corners in `signoff/*.limits.toml` are copies of
+the locked specification and are never edited here.
+
+## Layout
+
+| path | contents |
+|---|---|
+| taclight/tech | layer map, design-rule values named after the kit's deck rules, grids, templates |
+| taclight/export | laygo2 design to klayout.db and GDS, Magic script for LEF |
+| taclight/checks | own layout checks |
+| cells/NAME | schematic, symbol, netlist, layout generator, LEF, Verilog |
+| signoff | sign-off configurations, locked limits, pending list |
+| doc | design notes and the review table |
+| tests | pytest suites, with inputs in tests/cases |
