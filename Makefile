@@ -3,7 +3,10 @@
 # Views, tests and sign-off of the taclight cells
 # =============================================================================
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must point at the folder that holds sky130A)
+endif
+
 VENV     ?= build/venv
 PYTHON    = $(VENV)/bin/python
 SIGNOFF  ?= signoff
@@ -69,11 +72,13 @@ views: $(LEF) $(NETLISTS)
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: all
-	$(MAKE) --no-print-directory pytest
-	$(MAKE) --no-print-directory size-check
-	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory pending
+# every step runs, so that one failure still shows the others; each prints its time
+test:
+	@status=0; for target in all pytest size-check signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$target || status=1; \
+	    echo "== make $$target: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

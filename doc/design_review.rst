@@ -110,7 +110,7 @@ CI prints the time of each step from the first build. The benches whose time D5 
 CPU budget per bench
 ====================
 
-The CPU time allowed for each step of CI is listed below. The measured values will be taken from the CI logs.
+The CPU time allowed for each step of CI is listed below. The measured values are user plus system time from ``/usr/bin/time`` on ``make all`` (with the virtual environment already built) and on ``signoff run signoff/optical_sensor.toml``, on the 8-core development machine. Steps whose benches are not built yet are not measured.
 
 .. list-table::
    :header-rows: 1
@@ -121,9 +121,9 @@ The CPU time allowed for each step of CI is listed below. The measured values wi
      - Budget
      - Measured
    * - build
-     -
+     - one cell (GDS, LEF, netlist)
      - 2 min
-     - not measured yet
+     - 2.2 s
    * - pytest with coarse fault map
      - about 100 spots
      - 8 min
@@ -135,7 +135,7 @@ The CPU time allowed for each step of CI is listed below. The measured values wi
    * - signoff optical_sensor
      - 45 runs of pulse, dark, noise and flipflop, 40 mismatch runs, 5 recovery runs
      - 25 min
-     - not measured yet
+     - 6.9 s, layout checks only (no bench yet)
    * - planted faults
      - 45 pulse runs and two LVS runs
      - 5 min

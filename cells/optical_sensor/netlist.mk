@@ -3,8 +3,6 @@
 # Optical sensor netlist from the xschem schematic
 # =============================================================================
 
-PDK_ROOT ?= /opt/pdk
-
 # Only the last --tcl option takes effect, so both settings share one. xschem
 # exits 0 even when a symbol is missing, so its output is checked. xschem
 # writes the schematic's absolute path on line 1; sed makes it relative so
