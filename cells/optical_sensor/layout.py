@@ -27,6 +27,7 @@ MAX_SITES = 12
 # -----------------------------------------------------------------------------
 
 NDIFF_BOTTOM = 235
+NMOS_MAX_WIDTH = 650                    # diffusion top at 885 nm as in the kit, clear of the gate contacts (licon.14)
 PDIFF_TOP    = 2485
 GATE_TRACK   = 3                        # li1 track of the gate contacts and pins
 EDGE_DIFF    = r.DIFF_SPACE // 2 + 5    # diffusion to cell edge, so that abutted cells keep difftap.3
@@ -81,8 +82,8 @@ def track_at_or_after(x):
 def generate(sizes):
     ms, mp, mn, md = (t.Mos(kind, sizes[name]) for kind, name in
                       (("pmos", "MS"), ("pmos", "MP"), ("nmos", "MN"), ("nmos", "MD")))
-    if mn.w > mp.w or md.w > 650 or mn.w > 650 or mp.w > 1000 or ms.w > 1000:
-        raise SizeError("device widths do not fit the row (nmos up to 650 nm, pmos up to 1000 nm, MN not wider than MP)")
+    if max(md.w, mn.w) > NMOS_MAX_WIDTH:
+        raise SizeError(f"nmos widths above {NMOS_MAX_WIDTH} nm do not fit below the gate contacts")
     if mn.l != mp.l:
         raise SizeError("MN and MP share one gate, so their lengths must be equal")
 
