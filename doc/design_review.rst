@@ -110,7 +110,7 @@ CI prints the time of each step from the first build. The benches whose time D5 
 CPU budget per bench
 ====================
 
-The CPU time allowed for each step of CI is listed below. The measured values are user plus system time from ``/usr/bin/time`` on ``make all`` (with the virtual environment already built) and on ``signoff run signoff/optical_sensor.toml``, on the 8-core development machine. Steps whose benches are not built yet are not measured.
+The CPU time allowed for each step of CI is listed below. The measured values are user plus system time from ``/usr/bin/time`` on ``make all`` (with the virtual environment already built) and on ``signoff run signoff/optical_sensor.toml``, on the 8-core development machine. They come from layout checks, so no simulation corner applies. Steps whose benches are not built yet are not measured.
 
 .. list-table::
    :header-rows: 1

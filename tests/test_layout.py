@@ -61,3 +61,17 @@ def test_bad_size_file_fails_on_the_command_line(sensor, cases, tmp_path, capsys
 def test_too_long_ms_fails_the_site_limit(sensor, cases):
     with pytest.raises(sensor.SizeError, match="more than 12"):
         sensor.generate(sensor.read_sizes(cases / "sizes_long_ms.toml"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizes_mn_wider.toml", "MN .* is wider than MP"),
+    ("sizes_wide_mp.toml", "reach the gate contact band"),
+])
+def test_sizes_that_do_not_fit_the_row_fail(sensor, cases, case, message):
+    with pytest.raises(sensor.SizeError, match=message):
+        sensor.generate(sensor.read_sizes(cases / case))
+
+
+def test_device_the_template_refuses_fails_cleanly(sensor, cases, tmp_path, capsys):
+    assert sensor.main(["--sizes", str(cases / "sizes_narrow_md.toml"), "--out", str(tmp_path / "x.gds")]) == 2
+    assert "no room for a contact" in capsys.readouterr().err

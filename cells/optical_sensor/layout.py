@@ -82,6 +82,8 @@ def track_at_or_after(x):
 def generate(sizes):
     ms, mp, mn, md = (t.Mos(kind, sizes[name]) for kind, name in
                       (("pmos", "MS"), ("pmos", "MP"), ("nmos", "MN"), ("nmos", "MD")))
+    if mn.w > mp.w:
+        raise SizeError(f"MN ({mn.w} nm) is wider than MP ({mp.w} nm); the alarm inverter needs the stronger pull-up")
     if max(md.w, mn.w) > NMOS_MAX_WIDTH:
         raise SizeError(f"nmos widths above {NMOS_MAX_WIDTH} nm do not fit below the gate contacts")
     if mn.l != mp.l:
@@ -207,9 +209,10 @@ def main(argv=None):
     parser.add_argument("--sizes", default=HERE / "sizes.toml", help="device size file (TOML, nm)")
     parser.add_argument("--out", required=True, help="GDS file to write")
     args = parser.parse_args(argv)
+    # a device the templates refuse raises ValueError, of which SizeError is one
     try:
         dsn, width = generate(read_sizes(args.sizes))
-    except SizeError as error:
+    except ValueError as error:
         print(f"layout.py: error: {error}", file=sys.stderr)
         return 2
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
