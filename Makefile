@@ -15,18 +15,21 @@ MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 export PDK_ROOT
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-CELLS    = optical_sensor
-LIBRARY  = $(wildcard taclight/*.py taclight/*/*.py)
+ROW_CELLS  = optical_sensor
+PRIMITIVES = device_row matched_pair current_mirror tap_row guard_ring photodiode
+CELLS      = $(ROW_CELLS) $(PRIMITIVES)
+LIBRARY    = $(wildcard taclight/*.py taclight/*/*.py)
 
 GDS      = $(CELLS:%=build/gds/%.gds)
-LEF      = $(CELLS:%=build/lef/%.lef)
+LEF      = $(ROW_CELLS:%=build/lef/%.lef)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 # ports in netlist order, as NAME:direction:use for Magic
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes test pytest size-check signoff pending clean
+.PHONY: all views sizes figures test pytest own-checks size-check guard-check diode-check junction-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -56,16 +59,32 @@ build/lef/%.lef: build/gds/%.gds taclight/export/lef.tcl
 	    || { tail -20 build/$*.lef.log; exit 1; }
 	test -s $@
 
-include cells/optical_sensor/netlist.mk
+# Only the last --tcl option takes effect, so both settings share one. xschem
+# exits 0 even when a symbol is missing, so its output is checked. xschem
+# writes the schematic's absolute path on line 1; sed makes it relative so
+# that the netlist is the same in every checkout.
+.SECONDEXPANSION:
+build/netlist/%.spice: cells/$$*/$$*.sch $(wildcard cells/*/*.sym)
+	mkdir -p "$$HOME/.xschem" $(@D)
+	PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(@D) -N $(@F) $<
+	if grep -q 'IS MISSING' $@; then rm -f $@; exit 1; fi
+	sed -i '1s|^\*\* sch_path: $(CURDIR)/|** sch_path: |' $@
 
 sizes: $(GDS)
 	@for cell in $(CELLS); do cat build/$$cell.size; done
 
 # copy built views over the committed ones after a source change
 views: $(LEF) $(NETLISTS)
-	for cell in $(CELLS); do \
-	    cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
-	    cp build/netlist/$$cell.spice cells/$$cell/$$cell.spice; \
+	for cell in $(ROW_CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	for cell in $(CELLS); do cp build/netlist/$$cell.spice cells/$$cell/$$cell.spice; done
+
+# test cell pictures for doc/primitives.rst
+figures: $(PRIMITIVES:%=build/gds/%.gds)
+	mkdir -p doc/figures
+	for cell in $(PRIMITIVES); do \
+	    klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/figures/$$cell.png -r doc/render.py || exit 1; \
 	done
 
 # -----------------------------------------------------------------------------
@@ -74,25 +93,46 @@ views: $(LEF) $(NETLISTS)
 
 # every step runs, so that one failure still shows the others; each prints its time
 test:
-	@status=0; for target in all pytest size-check signoff; do \
+	@status=0; for target in all pytest own-checks signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$target || status=1; \
 	    echo "== make $$target: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
-pytest: $(VENV)/ready
+pytest: $(VENV)/ready build/extracted/photodiode.spice
 	$(PYTHON) -m pytest -q tests
+
+own-checks: size-check guard-check diode-check junction-check
 
 # stands in for signoff's height row, which measures the rail and well overhang
 size-check: $(GDS)
-	@for cell in $(CELLS); do \
+	@for cell in $(ROW_CELLS); do \
 	    $(PYTHON) -m taclight.checks.cell_size build/gds/$$cell.gds $$cell signoff/$$cell.limits.toml || exit 1; \
 	done
 
+# cells that must sit inside a guard ring
+GUARDED = current_mirror
+
+guard-check: $(GDS)
+	@for cell in $(GUARDED); do \
+	    $(PYTHON) -m taclight.checks.guard_ring build/gds/$$cell.gds $$cell || exit 1; \
+	done
+
+build/extracted/photodiode.spice: build/gds/photodiode.gds cells/photodiode/photodiode.spice
+	$(SIGNOFF) extract signoff/primitives.toml photodiode
+
+# stands in for the perimeter half of the photodiode's LVS, which signoff does not compare
+diode-check: build/extracted/photodiode.spice
+	$(PYTHON) -m taclight.checks.diode_perimeter cells/photodiode/photodiode.spice $< photodiode
+
+# pd2nw junction capacitance of the extracted cell against the hand calculation
+junction-check: build/extracted/photodiode.spice
+	$(PYTHON) -m taclight.checks.junction_cap
+
 signoff:
-	@status=0; for cell in $(CELLS); do \
-	    $(SIGNOFF) run signoff/$$cell.toml | tee build/signoff-$$cell.txt; \
-	    tail -n 1 build/signoff-$$cell.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	@status=0; for config in $(ROW_CELLS) primitives; do \
+	    $(SIGNOFF) run signoff/$$config.toml | tee build/signoff-$$config.txt; \
+	    tail -n 1 build/signoff-$$config.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
 pending:

@@ -107,8 +107,12 @@ class Writer:
             raise ExportError(f"cannot export {type(element).__name__} {getattr(element, 'name', '')}")
 
 
-def to_layout(design, cellname=None):
-    """klayout.db Layout of a laygo2 Design, flat in one top cell."""
+def to_layout(design, cellname=None, polygons=()):
+    """klayout.db Layout of a laygo2 Design, flat in one top cell.
+
+    polygons holds (layer, kdb.Polygon or kdb.Region) pairs drawn with
+    klayout.db, for shapes that laygo2's rectangles cannot express.
+    """
     writer = Writer(cellname or design.cellname or design.name)
     for element in design.elements.values():
         if isinstance(element, np.ndarray):
@@ -116,11 +120,17 @@ def to_layout(design, cellname=None):
                 writer.element(item)
         else:
             writer.element(element)
+    for layer, shape in polygons:
+        for polygon in (shape.each() if isinstance(shape, kdb.Region) else [shape]):
+            for x, y in ((point.x, point.y) for point in polygon.each_point_hull()):
+                if not (r.on_grid(x) and r.on_grid(y)):
+                    raise ExportError(f"{layer} polygon point ({x}, {y}) is off the {r.GRID} nm grid")
+            writer.top.shapes(writer.layer(layer, "drawing")).insert(polygon)
     return writer.layout
 
 
-def write_gds(design, path, cellname=None):
-    layout = to_layout(design, cellname)
+def write_gds(design, path, cellname=None, polygons=()):
+    layout = to_layout(design, cellname, polygons)
     options = kdb.SaveLayoutOptions()
     options.format = "GDS2"
     options.gds2_write_timestamps = False

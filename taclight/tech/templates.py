@@ -221,6 +221,71 @@ def tap_template(kind):
 
 
 # -----------------------------------------------------------------------------
+# Junctions
+# -----------------------------------------------------------------------------
+
+JUNCTION_DEFAULTS = {"w": None, "l": None, "type": None}
+JUNCTION_TYPES = ("p+nwell", "n+psub")
+
+
+class Junction:
+    """A contacted diffusion, origin at its lower-left corner, contacts in one column on its left edge."""
+
+    def __init__(self, params):
+        p = _require(params, JUNCTION_DEFAULTS, "junction")
+        if p["type"] not in JUNCTION_TYPES:
+            raise ValueError(f"junction: unknown type '{p['type']}' (types: {', '.join(JUNCTION_TYPES)})")
+        self.type = p["type"]
+        self.w, self.l = r.check_grid(p["w"], "junction width"), r.check_grid(p["l"], "junction length")
+        if self.l < r.DIFF_ENCLOSE_LICON_1D + r.LICON_SIZE + r.DIFF_ENCLOSE_LICON or self.w < r.DIFF_WIDTH:
+            raise ValueError(f"junction: {self.l} x {self.w} nm leaves no room for a contact")
+        self.contacts = contact_rows(self.w, r.LICON_SIZE, r.LICON_SPACE, r.DIFF_ENCLOSE_LICON)
+        if not self.contacts:
+            raise ValueError(f"junction: width {self.w} nm leaves no room for a contact")
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+    @property
+    def perimeter(self):
+        return 2 * (self.w + self.l)
+
+    def bbox(self):
+        return np.array([[0, 0], [self.l, self.w]])
+
+    def li_box(self):
+        x0 = int(r.DIFF_ENCLOSE_LICON_1D)
+        half = r.LICON_SIZE // 2
+        return (x0, self.contacts[0] - half - r.LI_ENCLOSE_LICON_1D,
+                x0 + r.LICON_SIZE, self.contacts[-1] + half + r.LI_ENCLOSE_LICON_1D)
+
+    def shapes(self):
+        elements, half = {}, r.LICON_SIZE // 2
+        elements["diff"] = box(0, 0, self.l, self.w, "diff")
+        x = int(r.DIFF_ENCLOSE_LICON_1D) + half
+        for index, y in enumerate(self.contacts):
+            elements[f"licon{index}"] = box(x - half, y - half, x + half, y + half, "licon1")
+        elements["li"] = box(*self.li_box(), "li1")
+        pins = {"J": pin(*self.li_box(), "li1", "J")}
+        implant = "psdm" if self.type == "p+nwell" else "nsdm"
+        elements["implant"] = box(*grow(self.bbox(), r.IMPLANT_ENCLOSE_DIFF), implant)
+        if self.type == "p+nwell":
+            elements["nwell"] = box(*grow(self.bbox(), r.NWELL_ENCLOSE_PDIFF), "nwell")
+        return elements, pins
+
+
+def junction_template():
+    def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
+        junction = Junction(params)
+        elements, pins = junction.shapes()
+        return _virtual(name, "junction", elements, pins, junction.bbox(), transform, shape, pitch, params)
+
+    return UserDefinedTemplate(name="junction", bbox_func=lambda params: Junction(params).bbox(),
+                               pins_func=lambda params: Junction(params).shapes()[1], generate_func=generate_func)
+
+
+# -----------------------------------------------------------------------------
 # Via stacks
 # -----------------------------------------------------------------------------
 
@@ -313,6 +378,8 @@ nmos = mos_template("nmos")
 pmos = mos_template("pmos")
 ptap = tap_template("ptap")
 ntap = tap_template("ntap")
+junction = junction_template()
 via_poly_li1 = via_template("poly", "li1")
 via_li1_met1 = via_template("li1", "met1")
 via_met1_met2 = via_template("met1", "met2")
+via_li1_met2 = via_template("li1", "met2")
