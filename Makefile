@@ -16,7 +16,7 @@ export PDK_ROOT
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 ROW_CELLS  = optical_sensor
-PRIMITIVES = device_row matched_pair current_mirror tap_row guard_ring photodiode
+PRIMITIVES = device_row matched_pair interdigitated_pair current_mirror tap_row guard_ring photodiode
 CELLS      = $(ROW_CELLS) $(PRIMITIVES)
 LIBRARY    = $(wildcard taclight/*.py taclight/*/*.py)
 

@@ -103,14 +103,14 @@ The findings are listed below with the case that fails, the fix and the test or 
 Coverage status
 ===============
 
-Only the layout path of the optical sensor exists at present. It consists of the layout library, the schematic, the layout and the LEF of the sensor, with DRC, LVS, extraction and LEF passing sign-off. None of the tests, rows or runs named in the last column for D1 to D11 has been built, and no finding is covered yet. Each entry will name the test or sign-off row once it exists and passes.
+The layout path of the optical sensor and the layout primitives exist at present. The sensor has its schematic, layout and LEF, with DRC, LVS, extraction and LEF passing sign-off. The seven primitive test cells pass DRC, LVS, extraction and the three rows of ``signoff/primitives.limits.toml`` in ``signoff run signoff/primitives.toml``, and the planted fault "guard ring deleted" is caught there by the own guard-ring check (architecture section 11). None of the tests, rows or runs named in the last column for D1 to D11 has been built, and no finding is covered yet. Each entry will name the test or sign-off row once it exists and passes.
 
-CI prints the time of each step from the first build. The benches whose time D5 budgets are not built yet, and the budgets of section 4 are still unmeasured.
+CI prints the time of each step from the first build. The sensor benches whose time D5 budgets are not built yet.
 
 CPU budget per bench
 ====================
 
-The CPU time allowed for each step of CI is listed below. The measured values are user plus system time from ``/usr/bin/time`` on ``make all`` (with the virtual environment already built) and on ``signoff run signoff/optical_sensor.toml``, on the 8-core development machine. They come from layout checks, so no simulation corner applies. Steps whose benches are not built yet are not measured.
+The CPU time allowed for each step of CI is listed below. The measured values are user plus system time from ``/usr/bin/time`` on ``make all`` (with the virtual environment already built), on ``make pytest``, on ``signoff run signoff/optical_sensor.toml`` and ``signoff run signoff/primitives.toml``, and on ``signoff run signoff/primitives.toml --only faults``, on the 8-core development machine. The sensor and build figures come from layout checks, so no simulation corner applies. The primitives figure includes the 125 bench runs of its three rows (45 mirror runs at the five corners, each at three temperatures and three supplies, and 40 mismatch samples each of the mirror and the pair at tt, 27 C, 1.8 V), which took 33.4 s of it when run alone (--only spec). Steps whose benches are not built yet are not measured.
 
 .. list-table::
    :header-rows: 1
@@ -121,17 +121,17 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
      - Budget
      - Measured
    * - build
-     - one cell (GDS, LEF, netlist)
+     - eight cells (GDS, netlists, the sensor's LEF)
      - 2 min
-     - 2.2 s
+     - 14.2 s
    * - pytest with coarse fault map
      - about 100 spots
      - 8 min
-     - not measured yet
+     - 7.9 s, unit tests only (no fault map yet)
    * - signoff primitives
      - 6 cells, 45 mirror runs, 80 mismatch runs
      - 8 min
-     - not measured yet
+     - 37.8 s, seven cells
    * - signoff optical_sensor
      - 45 runs of pulse, dark, noise and flipflop, 40 mismatch runs, 5 recovery runs
      - 25 min
@@ -139,10 +139,26 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - planted faults
      - 45 pulse runs and two LVS runs
      - 5 min
-     - not measured yet
+     - 5.1 s, guard_ring_deleted only (the sensor's three faults are not built yet)
    * - signoff monitor
      - 30 runs of about 60 s
      - 30 min
      - not measured yet
+   * - monitor mismatch
+     - 40 skew samples of about 20 s
+     - 14 min
+     - not measured yet
+   * - reset policy test
+     - 18 bands, 4 class corners, short dark runs
+     - 3 min
+     - not measured yet
+   * - monitor temperature mismatch
+     - 20 samples at -40 and 125 C, each with its own trim at 27 C
+     - 10 min
+     - not measured yet
+   * - own layout checks
+     - cell size, guard ring, diode perimeter, photodiode capacitance (one ``signoff extract`` and one ngspice run)
+     - none in the plan
+     - 7.6 s
 
-The budgets add up to about 80 CPU minutes, which is about 40 minutes on two cores. CI must end within 60 minutes on a machine of two cores.
+The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 47 s of wall time on the development machine with the present steps.

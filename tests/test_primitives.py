@@ -16,7 +16,7 @@ from taclight.primitives import (Cell, Row, RowError, current_mirror, device_row
 from taclight.primitives.rows import BAR_GAP, TRACK_PITCH, VIA_PAD
 from taclight.tech import templates as t
 
-TEST_CELLS = ["device_row", "matched_pair", "current_mirror", "tap_row", "guard_ring", "photodiode"]
+TEST_CELLS = ["device_row", "matched_pair", "interdigitated_pair", "current_mirror", "tap_row", "guard_ring", "photodiode"]
 
 
 def generator(root, name, *argv):

@@ -20,8 +20,8 @@ JOIN_OFFSET = 600
 JOIN_PITCH  = 460
 
 
-def generate(sizes):
-    cell = Cell(CELL)
+def generate(sizes, name=CELL):
+    cell = Cell(name)
     p, clearance = sizes["pair"], sizes["ring"]["clearance"]
     x0, y0 = 0, 0
     nets, rows = matched_pair(cell, x0, y0, "nmos", p["w"], p["l"], p["units"], p["pattern"], p["dummies"])

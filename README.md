@@ -29,8 +29,9 @@ written by Magic from the GDS (committed) and a behavioural Verilog model.
 
 The layout primitives of `taclight.primitives` each have a test cell with
 its own taps, signed off by `signoff/primitives.toml` and described in
-`doc/primitives.rst`: device_row, matched_pair, current_mirror (inside a
-guard ring), tap_row, guard_ring and photodiode.
+`doc/primitives.rst`: device_row, matched_pair (common centroid),
+interdigitated_pair, current_mirror (inside a guard ring), tap_row,
+guard_ring and photodiode.
 
 ## Set-up
 
