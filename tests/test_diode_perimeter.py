@@ -41,7 +41,7 @@ def test_swapped_terminals_fail_both_ways(cases):
 
 @pytest.mark.parametrize("extracted, message", [("diodes_no_perim.spice", "has no perim"),
                                                 ("diodes_garbled_perim.spice", "is not a number"),
-                                                ("nokit_missing.spice", "netlist not found"),
+                                                ("nokit_missing.spice", "nokit_missing.spice: not found"),
                                                 ("garbled_stream.txt", "no complete .subckt photodiode")])
 def test_unusable_netlist_fails(cases, extracted, message):
     with pytest.raises(dp.DiodeCheckError, match=message):

@@ -13,7 +13,8 @@ import argparse
 import re
 import sys
 from collections import Counter
-from pathlib import Path
+
+from taclight.checks import netlist
 
 TOLERANCE = 0.01
 DIODE = re.compile(r"sky130_fd_pr__diode_\w+")
@@ -28,31 +29,10 @@ class DiodeCheckError(Exception):
 # -----------------------------------------------------------------------------
 
 def subckt_lines(path, cell):
-    """Lines of .subckt cell, with continuation lines joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise DiodeCheckError(f"{path}: netlist not found")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DiodeCheckError(f"{path}: cannot read ({error})") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    body, inside = [], False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-        elif words[0].lower().startswith(".ends") and inside:
-            return body
-        elif inside:
-            body.append(line)
-    raise DiodeCheckError(f"{path}: no complete .subckt {cell}")
+        return netlist.subckt_lines(path, cell)
+    except netlist.NetlistError as error:
+        raise DiodeCheckError(str(error)) from None
 
 
 def diodes(path, cell):

@@ -26,6 +26,9 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
+from taclight.checks import netlist
+from taclight.checks.netlist import logical_lines
+
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "primitives" / "photodiode_cap.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "photodiode.spice"
@@ -72,18 +75,6 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(.+?)(?=\s+\w+\s*=|\s*$)")
 
 
-def logical_lines(text):
-    """Non-comment lines with continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def assignments(text):
     """{lowercase name: expression text} of every name = value in text."""
     return {name.lower(): value.strip() for name, value in ASSIGNMENT.findall(text.strip())}
@@ -98,13 +89,10 @@ def spice_number(text):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise JunctionCapError(f"{path}: not found")
     try:
-        return path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise JunctionCapError(f"{path}: cannot read ({error})") from None
+        return netlist.read(path)
+    except netlist.NetlistError as error:
+        raise JunctionCapError(str(error)) from None
 
 
 # -----------------------------------------------------------------------------
@@ -300,17 +288,10 @@ def junction_cap(parameters, area_um2, perimeter_um, reverse_v, temp_c):
 # -----------------------------------------------------------------------------
 
 def subckt_lines(path, cell):
-    """Lines of .subckt cell in a netlist file."""
-    body, inside = [], False
-    for line in logical_lines(read(path)):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-        elif words[0].lower().startswith(".ends") and inside:
-            return body
-        elif inside:
-            body.append(line)
-    raise JunctionCapError(f"{path}: no complete .subckt {cell}")
+    try:
+        return netlist.subckt_lines(path, cell)
+    except netlist.NetlistError as error:
+        raise JunctionCapError(str(error)) from None
 
 
 def geometry(path, cell=CELL, model=MODEL, anode=ANODE, cathode=CATHODE):
