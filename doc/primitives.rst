@@ -49,7 +49,7 @@ The gates of one net are contacted in a band above or below the diffusion. A pol
 
 A row that is too narrow for its tracks over the diffusion runs its source and drain stripes on beyond the diffusion, and its gate bars move out until li.3 holds between the stripes and the straps. The 0.5 um fingers of the current mirror use this.
 
-The generators refuse, with a message, a gate length that is not a multiple of 10 nm (contacts centre on the fingers), a dummy that is not at an end, a plan whose regions and fingers do not agree, and gate bars of different nets that share a band closer than poly.2 or li.3. The last happens for a common-centroid pair below about 0.3 um of gate length, where a dummy's bar meets the A bar in the shared band.
+The generators refuse, with a message, a gate length that is not a multiple of 10 nm (contacts centre on the fingers), a dummy that is not at an end, a plan whose regions and fingers do not agree, and gate bars of different nets that share a band closer than poly.2, li.3 or npc.2. The last happens for a common-centroid pair of two units below 0.36 um of gate length, where a dummy's bar meets the A bar in the shared band. Copies of the matched_pair cell at 0.3 um and 0.36 um, run through ``signoff run signoff/primitives.toml --only drc``, failed npc.2 and passed, and the generator now refuses the first and draws the second.
 
 Test cells
 ==========

@@ -83,6 +83,13 @@ def test_short_gates_put_dummy_and_gate_bars_too_close():
         matched_pair(Cell("pair"), 0, 0, "nmos", 1000, 150, 2)
 
 
+def test_npc_of_dummy_and_gate_bars_just_under_npc_2_is_refused():
+    # at 350 nm the npc boxes of the dummy and the A bar sit 260 nm apart; at 360 nm, 270 nm
+    with pytest.raises(RowError, match="npc 260 nm"):
+        matched_pair(Cell("pair"), 0, 0, "nmos", 1000, 350, 2)
+    matched_pair(Cell("pair"), 0, 0, "nmos", 1000, 360, 2)
+
+
 @pytest.mark.parametrize("ratio", [1, 2, 3])
 def test_mirror_output_has_ratio_times_the_drains(ratio):
     _, row = current_mirror(Cell("mirror"), 0, 0, "nmos", 1000, 500, 2, ratio=ratio)
@@ -169,9 +176,12 @@ def test_photodiode_refuses_bad_input(area, kind):
         photodiode(Cell("diode"), 0, 0, area, kind)
 
 
-def test_off_grid_polygon_is_refused(tmp_path):
+@pytest.mark.parametrize("hole", [kdb.Box(0, 0, 0, 0), kdb.Box(300, 300, 702, 700)])
+def test_off_grid_polygon_is_refused(tmp_path, hole):
     cell = Cell("grid")
-    cell.polygon("tap", kdb.Polygon(kdb.Box(0, 0, 1002, 1000)))
+    outer = kdb.Box(0, 0, 1000, 1000) if hole.width() else kdb.Box(0, 0, 1002, 1000)
+    shape = kdb.Region(outer) - kdb.Region(hole) if hole.width() else kdb.Region(outer)
+    cell.polygon("tap", shape)
     with pytest.raises(ExportError, match="off the 5 nm grid"):
         cell.write(tmp_path / "grid.gds")
 

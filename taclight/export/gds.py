@@ -122,7 +122,10 @@ def to_layout(design, cellname=None, polygons=()):
             writer.element(element)
     for layer, shape in polygons:
         for polygon in (shape.each() if isinstance(shape, kdb.Region) else [shape]):
-            for x, y in ((point.x, point.y) for point in polygon.each_point_hull()):
+            points = list(polygon.each_point_hull())
+            for hole in range(polygon.holes()):
+                points += list(polygon.each_point_hole(hole))
+            for x, y in ((point.x, point.y) for point in points):
                 if not (r.on_grid(x) and r.on_grid(y)):
                     raise ExportError(f"{layer} polygon point ({x}, {y}) is off the {r.GRID} nm grid")
             writer.top.shapes(writer.layer(layer, "drawing")).insert(polygon)

@@ -136,21 +136,6 @@ class Row:
         short = self.tracks_span() - (self.w + 2 * self.li_reach(BAR_GAP))
         return BAR_GAP + max(0, r.snap(short / 2 + 2))
 
-    def used_sides(self):
-        sides = set(self.sides.values())
-        for group in self.dummy_groups():
-            sides.add(group[1])
-        return sides
-
-    def extent(self):
-        """Lowest and highest y that the row draws, relative to the diffusion."""
-        sides = self.used_sides()
-        low = -self.band if "bottom" in sides else -max(r.POLY_EXTEND_GATE, r.IMPLANT_ENCLOSE_DIFF)
-        high = self.w + (self.band if "top" in sides else max(r.POLY_EXTEND_GATE, r.IMPLANT_ENCLOSE_DIFF))
-        if self.kind == "pmos":
-            low, high = min(low, -r.NWELL_ENCLOSE_PDIFF), max(high, self.w + r.NWELL_ENCLOSE_PDIFF)
-        return low, high
-
     def track_ys(self):
         """One met1 track for each source and drain net, over or just beyond the diffusion."""
         low, high = self.mos.li_span()
@@ -262,8 +247,9 @@ class Row:
         cell.box(left, y + bar0, right, y + bar1, "poly")
         for lx in licons:
             cell.via(t.via_poly_li1, lx, y + centre, axis="x")
-        npc = r.NPC_ENCLOSE_LICON
-        cell.box(licons[0] - half - npc, y + centre - half - npc, licons[-1] + half + npc, y + centre + half + npc, "npc")
+        grown = half + r.NPC_ENCLOSE_LICON
+        npc = (licons[0] - grown, y + centre - grown, licons[-1] + grown, y + centre + grown)
+        cell.box(*npc, "npc")
         strap_left = reach_left - half - r.LI_ENCLOSE_LICON_1D
         strap_right = reach_right + half + r.LI_ENCLOSE_LICON_1D
         if reach is not None:
@@ -272,18 +258,24 @@ class Row:
             strap_right = max(strap_right, column + r.LI_WIDTH // 2)
         strap = (strap_left, y + centre - half, strap_right, y + centre + half)
         cell.box(*strap, "li1")
-        cell.bars.append((net, (left, y + bar0, right, y + bar1), strap))
+        cell.bars.append((net, (left, y + bar0, right, y + bar1), strap, npc))
         return strap
 
 
 def check_bars(cell):
-    """Gate bars of different nets in one band keep poly.2 and li.3 apart; bars of one net may merge."""
+    """Gate bars of different nets in one band keep poly.2, li.3 and npc.2 apart; bars of one net may merge.
+
+    Two npc boxes closer than npc.2 fail unless they touch, since touching
+    boxes merge into one.
+    """
     bars = sorted(cell.bars, key=lambda bar: (bar[1][1], bar[1][0]))
-    for index, (net, poly, strap) in enumerate(bars):
-        for other, other_poly, other_strap in bars[index + 1:]:
+    for index, (net, poly, strap, npc) in enumerate(bars):
+        for other, other_poly, other_strap, other_npc in bars[index + 1:]:
             if other == net or other_poly[1] >= poly[3] + r.POLY_SPACE or poly[1] >= other_poly[3] + r.POLY_SPACE:
                 continue
             poly_gap = max(other_poly[0] - poly[2], poly[0] - other_poly[2])
             li_gap = max(other_strap[0] - strap[2], strap[0] - other_strap[2])
-            if poly_gap < r.POLY_SPACE or li_gap < r.LI_SPACE:
-                raise RowError(f"gate bars of {net} and {other} are too close (poly {poly_gap} nm, li1 {li_gap} nm)")
+            npc_gap = max(other_npc[0] - npc[2], npc[0] - other_npc[2])
+            if poly_gap < r.POLY_SPACE or li_gap < r.LI_SPACE or 0 < npc_gap < r.NPC_SPACE:
+                raise RowError(f"gate bars of {net} and {other} are too close "
+                               f"(poly {poly_gap} nm, li1 {li_gap} nm, npc {npc_gap} nm)")
