@@ -31,6 +31,10 @@ N 480 -140 580 -140 {lab=VNB}
 N 480 -230 480 -200 {lab=ALARM_B}
 N 480 -200 480 -170 {lab=ALARM_B}
 N 480 -200 640 -200 {lab=ALARM_B}
+N 740 -230 740 -170 {lab=ALARM_B}
+N 740 -110 740 -80 {lab=VGND}
+N 740 -140 800 -140 {lab=VNB}
+N 660 -140 700 -140 {lab=SN}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -140 0 0 {name=MD
 W=0.42
 L=0.15
@@ -47,7 +51,21 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 180 -260 2 1 {name=MS
 W=0.42
-L=2.0
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as=1.0
+ps=4.06
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -140 0 0 {name=MNa
+W=0.42
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -56,10 +74,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 460 -140 0 0 {name=MN
+C {sky130_fd_pr/nfet_01v8.sym} 720 -140 0 0 {name=MNb
 W=0.42
 L=0.15
 nf=1
@@ -74,7 +92,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 460 -260 0 0 {name=MP
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -102,3 +120,7 @@ C {devices/lab_pin.sym} 480 -320 0 0 {name=l6 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 480 -80 0 0 {name=l7 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 580 -260 0 1 {name=l8 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 580 -140 0 1 {name=l9 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 740 -230 0 0 {name=l10 sig_type=std_logic lab=ALARM_B}
+C {devices/lab_pin.sym} 740 -80 0 0 {name=l11 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 800 -140 0 1 {name=l12 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 660 -140 0 0 {name=l13 sig_type=std_logic lab=SN}

@@ -1,0 +1,123 @@
+# =============================================================================
+# taclight/bench.py
+# Own ngspice runs of the bench decks
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+COMBINED_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
+MEASURE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s+at\s*=\s*{NUMBER}\s*$")
+VDD_PARAM = re.compile(r"^\.param\s+vdd\s*=.*$", re.IGNORECASE | re.MULTILINE)
+LIB_LINE = re.compile(r"^\.lib\s.*$", re.IGNORECASE | re.MULTILINE)
+ERROR_LINE = re.compile(r"^\s*(error\b|.*\bfailed!$|.*simulation\(s\) aborted)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def compose(deck, netlist, process, temp, vdd, pdk_root=None):
+    """Deck text for one corner: the kit's corner, temperature, supply and cell."""
+    if process not in PROCESSES:
+        raise BenchError(f"unknown process corner '{process}' (one of {', '.join(PROCESSES)})")
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    library = Path(pdk_root) / COMBINED_LIB
+    if not library.is_file():
+        raise BenchError(f"{library}: the combined model library is missing")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: netlist not found")
+    lines = deck.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("a deck starts with its title line")
+    if not VDD_PARAM.search(deck):
+        raise BenchError("the deck has no '.param vdd' line")
+    if ".control" not in deck:
+        raise BenchError("the deck has no .control section")
+
+    # corner lines go right after the title, so that the deck's own .param follow them
+    body = LIB_LINE.sub("", "\n".join(lines[1:]))
+    body = VDD_PARAM.sub(f".param vdd = {vdd}", body)
+    header = [lines[0],
+              f".lib {library} {process}",
+              f".temp {temp}",
+              f".include {netlist.resolve()}"]
+    return "\n".join(header) + "\n" + body + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+def read_figures(text):
+    """Figures printed as 'name = number'; an error line or an unreadable figure fails."""
+    figures = {}
+    for line in text.splitlines():
+        if ERROR_LINE.match(line):
+            raise BenchError(f"ngspice reported: {line.strip()}")
+        match = FIGURE_LINE.match(line.strip()) or MEASURE_LINE.match(line.strip())
+        if not match:
+            continue
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise BenchError(f"figure {match.group(1)} is {value}")
+        figures[match.group(1)] = value
+    return figures
+
+
+def require(figures, names):
+    """The named figures, failing when one is missing."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"no figure {', '.join(missing)} was printed")
+    return {name: figures[name] for name in names}
+
+
+def worst(values, sense):
+    """(key, value) of the least ('min') or greatest ('max') value of a mapping."""
+    if sense not in ("min", "max"):
+        raise BenchError(f"sense must be 'min' or 'max', not '{sense}'")
+    if not values:
+        raise BenchError("no values to pick the worst from")
+    pick = min if sense == "min" else max
+    key = pick(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+def run(deck_text, folder, names):
+    """Run one deck in folder with one ngspice thread; return the named figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
+    try:
+        return require(read_figures(output), names)
+    except BenchError as error:
+        raise BenchError(f"{folder}: {error}") from None
