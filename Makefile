@@ -29,7 +29,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures test pytest own-checks size-check guard-check diode-check junction-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise test pytest own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -88,6 +88,18 @@ figures: $(PRIMITIVES:%=build/gds/%.gds)
 	done
 
 # -----------------------------------------------------------------------------
+# Sensor study and characterisation, outside CI
+# -----------------------------------------------------------------------------
+
+# schematic-level variants of MS length, inverter ratio and photodiode area
+sizing: $(VENV)/ready
+	$(PYTHON) benches/optical_sensor/sizing.py
+
+# the sensor benches on the extracted cell at every corner, temperature and supply
+characterise: $(VENV)/ready build/extracted/optical_sensor.spice
+	$(PYTHON) benches/optical_sensor/characterise.py
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
@@ -99,10 +111,10 @@ test:
 	    echo "== make $$target: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
-pytest: $(VENV)/ready build/extracted/photodiode.spice
+pytest: $(VENV)/ready build/extracted/photodiode.spice build/extracted/optical_sensor.spice
 	$(PYTHON) -m pytest -q tests
 
-own-checks: size-check guard-check diode-check junction-check
+own-checks: size-check guard-check diode-check junction-check hand-check
 
 # stands in for signoff's height row, which measures the rail and well overhang
 size-check: $(GDS)
@@ -121,6 +133,9 @@ guard-check: $(GDS)
 build/extracted/photodiode.spice: build/gds/photodiode.gds cells/photodiode/photodiode.spice
 	$(SIGNOFF) extract signoff/primitives.toml photodiode
 
+build/extracted/optical_sensor.spice: build/gds/optical_sensor.gds cells/optical_sensor/optical_sensor.spice
+	$(SIGNOFF) extract signoff/optical_sensor.toml optical_sensor
+
 # stands in for the perimeter half of the photodiode's LVS, which signoff does not compare
 diode-check: build/extracted/photodiode.spice
 	$(PYTHON) -m taclight.checks.diode_perimeter cells/photodiode/photodiode.spice $< photodiode
@@ -128,6 +143,10 @@ diode-check: build/extracted/photodiode.spice
 # pd2nw junction capacitance of the extracted cell against the hand calculation
 junction-check: build/extracted/photodiode.spice
 	$(PYTHON) -m taclight.checks.junction_cap
+
+# 10 ns threshold and sense capacitance of doc/optical_sensor_characterisation.csv by hand
+hand-check: build/extracted/optical_sensor.spice
+	$(PYTHON) -m taclight.hand_checks
 
 signoff:
 	@status=0; for config in $(ROW_CELLS) primitives; do \

@@ -3,10 +3,12 @@
 # Own ngspice runs of the bench decks
 # =============================================================================
 
+import csv
 import math
 import os
 import re
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 COMBINED_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -121,3 +123,52 @@ def run(deck_text, folder, names):
         return require(read_figures(output), names)
     except BenchError as error:
         raise BenchError(f"{folder}: {error}") from None
+
+
+def run_point(job):
+    """Pool worker: (folder, deck path, netlist, process, temp, vdd, names) to (folder, figures)."""
+    folder, deck, netlist, process, temp, vdd, names = job
+    text = compose(Path(deck).read_text(), netlist, process, temp, vdd)
+    return folder, run(text, folder, names)
+
+
+def run_many(jobs, workers):
+    """Every job on a pool of single-thread ngspice processes; figures by folder."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(run_point, jobs))
+
+
+# -----------------------------------------------------------------------------
+# Characterisation table
+# -----------------------------------------------------------------------------
+
+def read_table(path):
+    """Rows of a generated CSV table (lines starting with '#' are its header note)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: table not found")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not lines:
+        raise BenchError(f"{path}: empty table")
+    table = list(csv.DictReader(lines))
+    if not table:
+        raise BenchError(f"{path}: no rows")
+    return table
+
+
+def column(table, name, path="table"):
+    """Numbers of one column, failing on a missing column or a cell that is no number."""
+    values = []
+    for number, row in enumerate(table, 1):
+        if name not in row or row[name] is None:
+            raise BenchError(f"{path}: no column {name}")
+        try:
+            values.append(float(row[name]))
+        except ValueError:
+            raise BenchError(f"{path}: row {number}: {name} is '{row[name]}', not a number") from None
+    return values
+
+
+def model_tail(path):
+    """Shortest recovery tail over the characterised points, in ns."""
+    return min(column(read_table(path), "tail_ns", path))

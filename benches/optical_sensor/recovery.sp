@@ -36,24 +36,41 @@ Xdut     EN_B     ALARM_B  VPWR     VGND     VPB      VNB      optical_sensor
 .control
 set num_threads = 1
 
-* Ceiling: the run ends 1 ms after the light
-let tlight = 20e-9
-let tdark  = tlight + 100e-9 + 100e-12
-let tstop  = tdark + 1e-3
+* Ceiling: the long run ends 1 ms after the light
+let tlight     = 20e-9
+let tdark      = tlight + 100e-9 + 100e-12
 let ceiling_us = 1e3
+compose stops values 2e-6 1e-3
+compose steps values 100e-12 1e-6
 
-* Steps stay short through the pulse and may grow during the slow recovery.
-tran 100p $&tstop 0 1u
-let half = v(VPWR)[0] / 2
-let low  = v(ALARM_B) lt half
-let last = length(low) - 1
-let fell = vecmax(low)
-let back = 1 - low[last]
-set run = $curplot
-setplot const
-let fell = {$run}.fell
-let back = {$run}.back
-let half = {$run}.half
+* A short run with fine steps serves the hot corners, whose tail is a few
+* ns; only a cell still in alarm after 2 us gets the long run.
+let attempt = 0
+while attempt < 2
+    let tstop   = tdark + stops[attempt]
+    let maxstep = steps[attempt]
+    tran 100p $&tstop 0 $&maxstep
+    let half  = v(VPWR)[0] / 2
+    let low   = v(ALARM_B) lt half
+    let final = length(low) - 1
+    let fell  = vecmax(low)
+    let back  = 1 - low[final]
+    set run = $curplot
+    setplot const
+    let fell = {$run}.fell
+    let back = {$run}.back
+    let half = {$run}.half
+    let attempt = attempt + 1
+    if fell = 0
+        break
+    end
+    if back = 1
+        break
+    end
+    if attempt < 2
+        destroy $run
+    end
+end
 setplot {$run}
 
 * Crossings, measured only where they exist, so that no measure fails

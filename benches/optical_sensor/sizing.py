@@ -7,7 +7,6 @@ import argparse
 import csv
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from taclight import bench
@@ -88,27 +87,19 @@ def point_name(bench_name, process, temp, vdd):
     return f"{bench_name}_{process}_{temp}_{vdd}"
 
 
-def run_point(job):
-    folder, cell, bench_name, process, temp, vdd, names = job
-    deck = (HERE / f"{bench_name}.sp").read_text()
-    text = bench.compose(deck, cell, process, temp, vdd)
-    return folder.name, folder.parent.name, bench.run(text, folder, names)
-
-
-def study(out, jobs):
-    work = []
+def study(out, workers):
+    jobs = []
     for name, ms_l, ratio, photodiode in variants():
         folder = out / name
         folder.mkdir(parents=True, exist_ok=True)
         cell = folder / "optical_sensor.spice"
         cell.write_text(netlist(ms_l, ratio, photodiode))
         for bench_name, process, temp, vdd, names in POINTS:
-            work.append((folder / point_name(bench_name, process, temp, vdd), cell,
-                         bench_name, process, temp, vdd, names))
+            jobs.append((folder / point_name(bench_name, process, temp, vdd), HERE / f"{bench_name}.sp",
+                         cell, process, temp, vdd, names))
     results = {}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for point, variant, figures in pool.map(run_point, work):
-            results.setdefault(variant, {})[point] = figures
+    for folder, figures in bench.run_many(jobs, workers).items():
+        results.setdefault(folder.parent.name, {})[folder.name] = figures
     return results
 
 
@@ -170,7 +161,7 @@ def main(argv=None):
     parser.add_argument("--jobs", default=os.cpu_count(), type=int, help="ngspice processes at once")
     args = parser.parse_args(argv)
     try:
-        table = list(rows(study(args.out, args.jobs)))
+        table = list(rows(study(args.out.resolve(), args.jobs)))
     except bench.BenchError as error:
         print(f"sizing.py: error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,70 @@
+# =============================================================================
+# tests/test_hand_checks.py
+# Hand calculations of the sensor's threshold and node capacitance
+# =============================================================================
+
+import pytest
+
+from taclight import hand_checks as hc
+
+
+@pytest.mark.parametrize("text, farads", [
+    ("2.6656e-16", 2.6656e-16), ("0.12f", 0.12e-15), ("5fF", 5e-15), ("1.5p", 1.5e-12), ("3E-15", 3e-15),
+])
+def test_capacitance_values_are_read_with_their_prefix(text, farads):
+    assert hc.farads(text) == pytest.approx(farads)
+
+
+def test_wiring_on_sn_is_the_sum_of_its_capacitors(cases):
+    assert hc.wiring_capacitance(cases / "extracted_sn.spice") == pytest.approx(0.42)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("extracted_sn_none.spice", "no capacitor on SN"),
+    ("extracted_sn_garbled.spice", "is not a number"),
+    ("extracted_sn_short.spice", "garbled"),
+    ("missing.spice", "not found"),
+])
+def test_missing_or_garbled_wiring_fails(cases, case, message):
+    with pytest.raises(hc.HandCheckError, match=message):
+        hc.wiring_capacitance(cases / case)
+
+
+def test_threshold_by_charge():
+    # 3 fF lifted by 1 V in 10.1 ns needs 0.297 uA
+    assert hc.threshold_by_charge(3.0, 900.0, -100.0, 10) == pytest.approx(3e-15 / 10.1e-9 * 1e6)
+
+
+def test_threshold_by_charge_refuses_a_trip_point_below_the_dark_node():
+    with pytest.raises(hc.HandCheckError, match="not above"):
+        hc.threshold_by_charge(3.0, -100.0, -50.0, 10)
+
+
+@pytest.mark.parametrize("measured", [0.71, 1.29, 1.0])
+def test_agreement_within_30_percent_passes(measured):
+    assert hc.agree(measured, 1.0, "x") == pytest.approx(measured)
+
+
+@pytest.mark.parametrize("measured", [0.69, 1.31, 2.0, 0.5])
+def test_agreement_just_past_30_percent_fails(measured):
+    with pytest.raises(hc.HandCheckError, match="outside"):
+        hc.agree(measured, 1.0, "x")
+
+
+def test_points_are_found_and_missing_ones_fail():
+    table = [{"process": "fs", "temp": "125", "vdd": "1.98", "tail_ns": "5.5"},
+             {"process": "tt", "temp": "27", "vdd": "1.8", "tail_ns": "2281"}]
+    assert hc.point(table, "tt", 27, 1.8)["tail_ns"] == 2281.0
+    assert hc.point(list(reversed(table)), "tt", 27, 1.8)["tail_ns"] == 2281.0
+    with pytest.raises(hc.HandCheckError, match="no row"):
+        hc.point(table, "ss", 27, 1.8)
+    with pytest.raises(hc.HandCheckError, match="garbled"):
+        hc.point([{"process": "tt", "temp": "warm", "vdd": "1.8"}], "tt", 27, 1.8)
+
+
+def test_node_capacitance_bench_reads_an_ideal_node(root, tmp_path):
+    from taclight import bench
+
+    deck = (root / "benches" / "optical_sensor" / "capacitance.sp").read_text()
+    text = bench.compose(deck, root / "tests" / "cases" / "sensor_ideal_slow.spice", "tt", 27, 1.8)
+    assert bench.run(text, tmp_path, ["node_capacitance_ff"])["node_capacitance_ff"] == pytest.approx(2.0, rel=1e-3)
