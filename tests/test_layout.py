@@ -30,13 +30,25 @@ def test_committed_sizes_give_a_row_cell(sensor, tmp_path, capsys):
     labels = {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text()}
     assert {"EN_B", "ALARM_B", "VPWR", "VGND", "VPB", "VNB", "SN"} <= labels
     boundary = [shape.bbox() for shape in top.shapes(layout.find_layer(235, 4)).each()]
-    assert len(boundary) == 1 and boundary[0].height() == 2720 and boundary[0].width() <= 12 * 460
+    assert len(boundary) == 1 and boundary[0].height() == 2720 and boundary[0].width() <= 11 * 460
+
+
+def test_sn_diffusion_has_the_source_area(sensor, root):
+    sizes = sensor.read_sizes(root / "cells" / "optical_sensor" / "sizes.toml")
+    cell, _ = sensor.generate(sizes)
+    layout = cell.layout()
+    top = layout.top_cell()
+    diff = kdb.Region(top.shapes(layout.find_layer(65, 20)))
+    poly = kdb.Region(top.shapes(layout.find_layer(66, 20)))
+    sn = max((diff - poly).merged().each(), key=lambda piece: piece.area())
+    assert 0 <= sn.area() - sizes["MS"]["source_area"] < 5 * (420 + 555)  # one grid step of the right edge
+    assert layout.find_layer(81, 23) is None, "the SN diffusion is a source, not a diode"
 
 
 def test_pins_sit_on_li1_track_crossings(sensor, root):
-    dsn, _ = sensor.generate(sensor.read_sizes(root / "cells" / "optical_sensor" / "sizes.toml"))
+    cell, _ = sensor.generate(sensor.read_sizes(root / "cells" / "optical_sensor" / "sizes.toml"))
     for name in ("EN_B", "ALARM_B"):
-        (x0, y0), (x1, y1) = dsn.pins[name].xy.tolist()
+        (x0, y0), (x1, y1) = cell.design.pins[name].xy.tolist()
         assert ((x0 + x1) // 2 - 230) % 460 == 0 and ((y0 + y1) // 2 - 170) % 340 == 0, name
 
 
@@ -46,6 +58,9 @@ def test_pins_sit_on_li1_track_crossings(sensor, root):
     ("sizes_no_ms.toml", r"no \[MS\] table"),
     ("sizes_no_length.toml", r"\[MP\] has no l"),
     ("sizes_off_grid.toml", "off the 5 nm"),
+    ("sizes_no_area.toml", r"\[MS\] has no source_area"),
+    ("sizes_bad_fingers.toml", r"\[MN\] MN.fingers 2.5 is not a whole number"),
+    ("sizes_unknown_key.toml", r"\[MD\] has unknown key\(s\) fingers"),
 ])
 def test_bad_size_files_fail_with_a_clear_error(sensor, cases, case, message):
     with pytest.raises(sensor.SizeError, match=message):
@@ -58,14 +73,16 @@ def test_bad_size_file_fails_on_the_command_line(sensor, cases, tmp_path, capsys
     assert not (tmp_path / "x.gds").exists()
 
 
-def test_too_long_ms_fails_the_site_limit(sensor, cases):
-    with pytest.raises(sensor.SizeError, match="more than 12"):
-        sensor.generate(sensor.read_sizes(cases / "sizes_long_ms.toml"))
+@pytest.mark.parametrize("case", ["sizes_long_ms.toml", "sizes_large_area.toml"])
+def test_too_long_ms_fails_the_site_limit(sensor, cases, case):
+    with pytest.raises(sensor.SizeError, match="more than 11"):
+        sensor.generate(sensor.read_sizes(cases / case))
 
 
 @pytest.mark.parametrize("case, message", [
-    ("sizes_mn_wider.toml", "MN .* is wider than MP"),
     ("sizes_wide_mp.toml", "reach the gate contact band"),
+    ("sizes_three_fingers.toml", "MN has 3 fingers; the row draws 1 or 2"),
+    ("sizes_small_area.toml", "below the .* nm2 that its contact region takes"),
 ])
 def test_sizes_that_do_not_fit_the_row_fail(sensor, cases, case, message):
     with pytest.raises(sensor.SizeError, match=message):

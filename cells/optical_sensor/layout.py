@@ -8,10 +8,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-import laygo2
 from laygo2.object.physical import Pin, Text
 
-from taclight.export import write_gds
+from taclight.primitives.cell import Cell, region
 from taclight.tech import grids
 from taclight.tech import rules as r
 from taclight.tech import templates as t
@@ -19,8 +18,15 @@ from taclight.tech.templates import box
 
 CELL = "optical_sensor"
 HERE = Path(__file__).resolve().parent
-DEVICES = ("MD", "MS", "MN", "MP")
-MAX_SITES = 12
+# keys of each device table; w and l are per finger
+DEVICES = {
+    "MD": ("w", "l"),
+    "MS": ("w", "l", "source_area"),
+    "MN": ("w", "l", "fingers"),
+    "MP": ("w", "l"),
+}
+MN_FINGERS = (1, 2)
+MAX_SITES  = 11
 
 # -----------------------------------------------------------------------------
 # Row geometry (nm)
@@ -43,6 +49,13 @@ class SizeError(ValueError):
     pass
 
 
+def whole(value, what, least=1):
+    """value as int, or ValueError when it is no whole number of at least least."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ValueError(f"{what} {value!r} is not a whole number of at least {least}")
+    return value
+
+
 def read_sizes(path):
     """Device sizes from a TOML file, checked for every device and key."""
     path = Path(path)
@@ -53,12 +66,19 @@ def read_sizes(path):
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: not valid TOML ({error})") from None
     sizes = {}
-    for device in DEVICES:
+    for device, keys in DEVICES.items():
         entry = data.get(device)
         if not isinstance(entry, dict):
             raise SizeError(f"{path}: no [{device}] table")
+        extra = sorted(set(entry) - set(keys))
+        if extra:
+            raise SizeError(f"{path}: [{device}] has unknown key(s) {', '.join(extra)}")
         try:
             sizes[device] = {key: r.check_grid(entry[key], f"{device}.{key}") for key in ("w", "l")}
+            if "fingers" in keys:
+                sizes[device]["fingers"] = whole(entry["fingers"], f"{device}.fingers")
+            if "source_area" in keys:
+                sizes[device]["source_area"] = whole(entry["source_area"], f"{device}.source_area (nm2)")
         except KeyError as error:
             raise SizeError(f"{path}: [{device}] has no {error.args[0]}") from None
         except (TypeError, ValueError) as error:
@@ -80,74 +100,100 @@ def track_at_or_after(x):
 # -----------------------------------------------------------------------------
 
 def generate(sizes):
-    ms, mp, mn, md = (t.Mos(kind, sizes[name]) for kind, name in
+    """The sensor as a Cell, and its width in nm."""
+    params = {name: {"w": sizes[name]["w"], "l": sizes[name]["l"]} for name in DEVICES}
+    params["MN"]["nf"] = sizes["MN"]["fingers"]
+    ms, mp, mn, md = (t.Mos(kind, params[name]) for kind, name in
                       (("pmos", "MS"), ("pmos", "MP"), ("nmos", "MN"), ("nmos", "MD")))
-    if mn.w > mp.w:
-        raise SizeError(f"MN ({mn.w} nm) is wider than MP ({mp.w} nm); the alarm inverter needs the stronger pull-up")
+    if mn.nf not in MN_FINGERS:
+        raise SizeError(f"MN has {mn.nf} fingers; the row draws {' or '.join(map(str, MN_FINGERS))}")
     if max(md.w, mn.w) > NMOS_MAX_WIDTH:
         raise SizeError(f"nmos widths above {NMOS_MAX_WIDTH} nm do not fit below the gate contacts")
     if mn.l != mp.l:
         raise SizeError("MN and MP share one gate, so their lengths must be equal")
 
-    # x plan: MS (drain, gate, source) then MP; MD under the source end of MS, MN under MP
-    sn_x = ms.region_x(1)                                # SN column relative to MS
-    mp_left = ms.length + r.DIFF_SPACE                   # MP relative to MS
+    # y plan: gate contact band between the rows
+    y_ms, y_mp = PDIFF_TOP - ms.w, PDIFF_TOP - mp.w
+    y_n = NDIFF_BOTTOM
+    gate_y = grids.LI1_OFFSET_Y + GATE_TRACK * grids.LI1_PITCH_Y
+    half_licon = r.LICON_SIZE // 2
+    pad_y0, pad_y1 = gate_y - half_licon - r.POLY_ENCLOSE_LICON_1D, gate_y + half_licon + r.POLY_ENCLOSE_LICON_1D
+    psdm_bottom = gate_y + half_licon + PLICON_SPACE_PSDM
+    if psdm_bottom > min(y_ms, y_mp) - r.IMPLANT_ENCLOSE_DIFF:
+        raise SizeError("pmos devices reach the gate contact band")
+    sn_bottom = max(psdm_bottom + r.IMPLANT_ENCLOSE_DIFF, NWELL_BOTTOM + r.NWELL_ENCLOSE_PDIFF)
+
+    # SN diffusion relative to MS, its lower part poly.4 clear of the gate end cap
+    sn_gate = ms.gate_x(0) + ms.l
+    sn_step = sn_gate + r.POLY_SPACE_DIFF
+    upper, lower = ms.w, y_ms - sn_bottom
+
+    def sn_area(right):
+        return upper * (right - sn_gate) + lower * (right - sn_step)
+
+    target = sizes["MS"]["source_area"]
+    if target < sn_area(ms.length):
+        raise SizeError(f"MS source area {target} nm2 is below the {sn_area(ms.length)} nm2 that its contact region takes")
+    # least right edge on the grid that reaches the target
+    sn_right = r.GRID * -(-(target + upper * sn_gate + lower * sn_step) // (r.GRID * (upper + lower)))
+
+    # x plan: MS (drain, gate, SN) then MP; MD under the SN end of the MS gate, MN under MP sharing its gate
+    sn_x = ms.region_x(1)
+    mp_left = sn_right + r.DIFF_SPACE
     alarm_x = mp_left + mp.region_x(1)
     x_ms = max(EDGE_DIFF, r.HVTP_SPACE_PFET - ms.gate_x(0))
     x_ms += (track_at_or_after(x_ms + alarm_x) - (x_ms + alarm_x))
-    x_mp = x_ms + mp_left
+    x_mp = x_mn = x_ms + mp_left
     x_md = x_ms + sn_x - md.region_x(1)
-    if x_md + md.length + r.DIFF_SPACE > x_mp:
+    if x_md + md.gate_x(0) < x_ms + ms.gate_x(0) or x_md + md.gate_x(0) + md.l > x_ms + sn_gate:
+        raise SizeError("MD gate does not lie under the MS gate")
+    if x_md + md.length + r.DIFF_SPACE > x_mn:
         raise SizeError("MD and MN diffusions overlap; MD is too long for the space under MS")
-    right = max(x_mp + mp.length + EDGE_DIFF, x_mp + mp.gate_x(0) + mp.l + r.HVTP_SPACE_PFET)
+    right = max(x_mn + mn.length + EDGE_DIFF, x_mp + mp.length + EDGE_DIFF,
+                x_mp + mp.gate_x(0) + mp.l + r.HVTP_SPACE_PFET)
     sites = grids.sites(right)
     if sites > MAX_SITES:
         raise SizeError(f"cell needs {sites} sites, more than {MAX_SITES}")
     width = sites * grids.SITE_WIDTH
 
-    y_ms, y_mp = PDIFF_TOP - ms.w, PDIFF_TOP - mp.w
-    y_n = NDIFF_BOTTOM
-    dsn = laygo2.object.database.Design(name=CELL, libname=t.LIBNAME)
+    cell = Cell(CELL)
+    dsn = cell.design
 
     # devices
     placed = {}
     for name, device, template, x, y in (("MS", ms, t.pmos, x_ms, y_ms), ("MP", mp, t.pmos, x_mp, y_mp),
-                                         ("MD", md, t.nmos, x_md, y_n), ("MN", mn, t.nmos, x_mp, y_n)):
-        inst = template.generate(name=name, params=sizes[name])
+                                         ("MD", md, t.nmos, x_md, y_n), ("MN", mn, t.nmos, x_mn, y_n)):
         placed[name] = (x, y, device)
-        dsn.place(inst=inst, grid=grids.fine, mn=[x // r.GRID, y // r.GRID])
+        cell.place(template, x, y, params=params[name], name=name)
 
-    def column(name, region):
+    # laygo2 draws rectangles only, so the L-shaped SN diffusion is a klayout.db polygon
+    cell.polygon("diff", region((x_ms + sn_gate, y_ms, x_ms + sn_right, y_ms + ms.w),
+                                (x_ms + sn_step, sn_bottom, x_ms + sn_right, y_ms)))
+
+    def column(name, region_index):
         x, y, device = placed[name]
         low, high = device.li_span()
-        return x + device.region_x(region), y + low, y + high
+        return x + device.region_x(region_index), y + low, y + high
 
     def strap(x, y0, y1, layer="li1", width=r.LI_WIDTH):
         dsn.append(box(x - width // 2, min(y0, y1), x + width // 2, max(y0, y1), layer))
 
-    # gate contacts in the band between the rows
-    gate_y = grids.LI1_OFFSET_Y + GATE_TRACK * grids.LI1_PITCH_Y
-    half_licon = r.LICON_SIZE // 2
-    pad_y0, pad_y1 = gate_y - half_licon - r.POLY_ENCLOSE_LICON_1D, gate_y + half_licon + r.POLY_ENCLOSE_LICON_1D
-
     def gate_contact(x):
-        via = t.via_poly_li1.generate(params={"axis": "y"})
-        dsn.place(inst=via, grid=grids.fine, mn=[x // r.GRID, gate_y // r.GRID])
+        cell.via(t.via_poly_li1, x, gate_y, axis="y")
         half_npc = half_licon + r.NPC_ENCLOSE_LICON
         dsn.append(box(x - half_npc, gate_y - half_npc, x + half_npc, gate_y + half_npc, "npc"))
 
     # EN_B: MS gate down to MD gate, contact left of it on a track
-    gate_ms0 = x_ms + ms.gate_x(0)
     gate_md0 = x_md + md.gate_x(0)
     dsn.append(box(gate_md0, y_n + md.w, gate_md0 + md.l, y_ms - r.POLY_EXTEND_GATE, "poly"))
     vgnd_ms = column("MS", 0)
     en_x = track_at_or_after(vgnd_ms[0] + r.LI_WIDTH + r.LI_SPACE)
-    if en_x + r.LI_WIDTH // 2 + r.LI_SPACE > column("MS", 1)[0] - r.LI_WIDTH // 2:
+    if en_x + r.LI_WIDTH // 2 + r.LI_SPACE > x_ms + sn_x - r.LI_WIDTH // 2:
         raise SizeError("no li1 track for the EN_B contact between the MS drain and SN")
     gate_contact(en_x)
     dsn.append(box(en_x - half_licon - r.POLY_ENCLOSE_LICON, pad_y0, gate_md0 + md.l, pad_y1, "poly"))
 
-    # SN: MS source, MD drain and the inverter gate
+    # SN: MS source, MD drain and the inverter gates
     sn = column("MS", 1)
     md_drain = column("MD", 1)
     if sn[0] != md_drain[0]:
@@ -155,9 +201,13 @@ def generate(sizes):
     strap(sn[0], md_drain[1], sn[2])
     gate_mp0 = x_mp + mp.gate_x(0)
     dsn.append(box(gate_mp0, y_n + mn.w, gate_mp0 + mp.l, y_mp - r.POLY_EXTEND_GATE, "poly"))
+    for index in range(1, mn.nf):
+        gate = x_mn + mn.gate_x(index)
+        dsn.append(box(gate, y_n + mn.w, gate + mn.l, pad_y1, "poly"))
     sn_contact = x_mp + mp.region_x(0)
     gate_contact(sn_contact)
-    dsn.append(box(sn_contact - half_licon - r.POLY_ENCLOSE_LICON, pad_y0, gate_mp0 + mp.l, pad_y1, "poly"))
+    gates_right = max(gate_mp0 + mp.l, x_mn + mn.gate_x(mn.nf - 1) + mn.l)
+    dsn.append(box(sn_contact - half_licon - r.POLY_ENCLOSE_LICON, pad_y0, gates_right, pad_y1, "poly"))
     dsn.append(box(sn[0] - r.LI_WIDTH // 2, gate_y - half_licon, sn_contact, gate_y + half_licon, "li1"))
     dsn.append(Text(xy=[[sn[0], gate_y], [sn[0], gate_y]], layer=["li1", "label"], text="SN"))
 
@@ -166,20 +216,18 @@ def generate(sizes):
     strap(alarm[0], column("MN", 1)[1], alarm[2])
 
     # supplies: sources to the rails
-    for name, region, rail in (("MS", 0, 0), ("MD", 0, 0), ("MN", 0, 0), ("MP", 0, grids.ROW_HEIGHT)):
-        x, y0, y1 = column(name, region)
+    sources = [("MS", 0, 0), ("MD", 0, 0), ("MP", 0, grids.ROW_HEIGHT)]
+    sources += [("MN", index, 0) for index in range(0, mn.nf + 1, 2)]
+    for name, region_index, rail in sources:
+        x, y0, y1 = column(name, region_index)
         strap(x, rail, y1 if rail == 0 else y0)
     for y in (0, grids.ROW_HEIGHT):
         dsn.append(box(0, y - RAIL_LI, width, y + RAIL_LI, "li1"))
         for k in range(sites):
-            via = t.via_li1_met1.generate(params={"axis": "x"})
-            dsn.place(inst=via, grid=grids.fine, mn=[(grids.LI1_OFFSET_X + k * grids.SITE_WIDTH) // r.GRID, y // r.GRID])
+            cell.via(t.via_li1_met1, grids.LI1_OFFSET_X + k * grids.SITE_WIDTH, y, axis="x")
 
     # implant bands over each row, so that device implants merge
-    psdm_bottom = gate_y + half_licon + PLICON_SPACE_PSDM
     nsdm_top = y_n + max(md.w, mn.w) + r.IMPLANT_ENCLOSE_DIFF
-    if psdm_bottom > min(y_ms, y_mp) - r.IMPLANT_ENCLOSE_DIFF:
-        raise SizeError("pmos devices reach the gate contact band")
     dsn.append(box(0, psdm_bottom, width, grids.ROW_HEIGHT + NWELL_OVER, "psdm"))
     dsn.append(box(0, -NWELL_OVER, width, nsdm_top, "nsdm"))
 
@@ -197,7 +245,7 @@ def generate(sizes):
     dsn.append(Pin(name="VPB", xy=[[well_x - 85, grids.ROW_HEIGHT - 85], [well_x + 85, grids.ROW_HEIGHT + 85]],
                    layer=["nwell", "pin"], netname="VPB"))
     dsn.append(Pin(name="VNB", xy=[[well_x - 85, -85], [well_x + 85, 85]], layer=["pwell", "pin"], netname="VNB"))
-    return dsn, width
+    return cell, width
 
 
 # -----------------------------------------------------------------------------
@@ -211,12 +259,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     # a device the templates refuse raises ValueError, of which SizeError is one
     try:
-        dsn, width = generate(read_sizes(args.sizes))
+        cell, width = generate(read_sizes(args.sizes))
     except ValueError as error:
         print(f"layout.py: error: {error}", file=sys.stderr)
         return 2
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    write_gds(dsn, args.out, CELL)
+    cell.write(args.out)
     print(f"{CELL}: {width / 1000:.2f} um x {grids.ROW_HEIGHT / 1000:.2f} um "
           f"({width // grids.SITE_WIDTH} sites), written to {args.out}")
     return 0

@@ -5,6 +5,7 @@ l = 150
 [MN]
 w = 420
 l = 150
+fingers = 2
 [MP]
-w = 840
+w = 420
 l = 150

@@ -4,10 +4,12 @@ w = 420
 l = 150
 [MS]
 w = 420
-l = 2002
+l = 1502
+source_area = 1_000_000
 [MN]
 w = 420
 l = 150
+fingers = 2
 [MP]
-w = 840
+w = 420
 l = 150

@@ -1,0 +1,15 @@
+# MS source area too large for the row
+[MD]
+w = 420
+l = 150
+[MS]
+w = 420
+l = 1500
+source_area = 2_000_000
+[MN]
+w = 420
+l = 150
+fingers = 2
+[MP]
+w = 420
+l = 150

@@ -1,0 +1,16 @@
+# MD with a key that only MN takes
+[MD]
+w = 420
+l = 150
+fingers = 2
+[MS]
+w = 420
+l = 1500
+source_area = 1_000_000
+[MN]
+w = 420
+l = 150
+fingers = 2
+[MP]
+w = 420
+l = 150

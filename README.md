@@ -11,7 +11,7 @@ from `cells/optical_sensor/sizes.toml` as committed.
 
 | cell | what it is | size | sites |
 |---|---|---|---|
-| optical_sensor | four-transistor optical sensor (MD reset, MS photodiode and recovery, MN/MP alarm inverter), tapless row cell | 4.60 um x 2.72 um | 10 |
+| optical_sensor | four-transistor optical sensor (MD reset, MS photodiode and recovery, MN/MP alarm inverter), tapless row cell | 5.06 um x 2.72 um | 11 |
 
 The sensor's ports follow the kit's conventions.
 
