@@ -29,7 +29,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures sizing characterise test pytest own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise datasheet test pytest own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -81,9 +81,9 @@ views: $(LEF) $(NETLISTS)
 	for cell in $(CELLS); do cp build/netlist/$$cell.spice cells/$$cell/$$cell.spice; done
 
 # test cell pictures for doc/primitives.rst
-figures: $(PRIMITIVES:%=build/gds/%.gds)
+figures: $(CELLS:%=build/gds/%.gds)
 	mkdir -p doc/figures
-	for cell in $(PRIMITIVES); do \
+	for cell in $(CELLS); do \
 	    klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/figures/$$cell.png -r doc/render.py || exit 1; \
 	done
 
@@ -98,6 +98,10 @@ sizing: $(VENV)/ready
 # the sensor benches on the extracted cell at every corner, temperature and supply
 characterise: $(VENV)/ready build/extracted/optical_sensor.spice
 	$(PYTHON) benches/optical_sensor/characterise.py
+
+# specification table of the datasheet, from the last signoff run
+datasheet: $(VENV)/ready
+	$(PYTHON) -m taclight.datasheet signoff/optical_sensor.toml doc/optical_sensor_rows.rst
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -44,7 +44,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - .op with EN_B low at tt, 27 C, 1.8 V gives SN of 0.65 to 0.89 V, ALARM_B near its trip point and 11.4 uA of supply current. gmin (1 pS) puts 1.8 pA into SN, about 1000 times the MS junction leakage at 27 C.
      - The dark and noise benches set gmin to 1e-15 S or lower and state it. For .op and .noise, SN is held at its 10 us dark value by an ideal noiseless current source, and the dark supply current is measured at that point.
-     - gmin convergence test of the dark bench (SN at 10 us moves less than 5 mV for a further decade of gmin), and a check that the .noise operating point is within 1 mV of the transient (not built yet)
+     - ``tests/test_gmin.py`` runs the dark bench on the extracted cell at gmin 1e-15 and 1e-16 S at tt 27 C 1.8 V, ss 125 C 1.62 V, ff -40 C 1.98 V, sf -40 C 1.62 V and fs 125 C 1.98 V, and requires SN at 10 us to move less than 5 mV. Every sensor deck sets gmin to 1e-15 S, and the dark supply current is taken with SN held at its 10 us value. The check of the .noise operating point is not built yet (noise bench).
    * - D4
      - The noise calibration compares unlike quantities.
      - S
@@ -86,31 +86,91 @@ The findings are listed below with the case that fails, the fix and the test or 
      - M
      - Recovery takes 0.1 to 1 ms at -40 C.
      - Recovery is measured in its own deck, where a failed measure cannot void rows 1 and 2. The run stops at 1 ms and prints "not recovered within 1 ms" as its result.
-     - recovery stretch row (not built yet)
+     - ``benches/optical_sensor/recovery.sp`` is its own deck with a 1 ms ceiling. It runs 2 us with 100 ps steps and, only if the alarm has not cleared, 1 ms with 1 us steps. At sf, -40 C the extracted cell prints the ceiling (1000 us), and rows 1 and 2 are measured by the pulse deck whatever it prints. The ideal stand-in of ``tests/test_bench.py`` checks the "not recovered" branch.
    * - D11
      - The dark supply current breaks the unit-prefix rule at -40 C.
      - M
      - About 1e-6 nA is printed.
      - The figure is listed in the bench's as_printed.
-     - dark_current stretch row at -40 C (not built yet)
+     - ``supply_current_na`` is in the dark bench's ``as_printed``. At -40 C the extracted cell prints about 6.6e-06 nA, which signoff accepts (dark_current stretch row).
    * - D12
      - The sizing of MS holds.
      - none, not a fault
      - At SN = 0.8 V and 27 C, MS with its gate on EN_B carries 0.30 uA at L = 0.15 um and 60 pA at L = 3 um.
      - None needed. A length of 1 to 3 um meets row 1 and fits the floorplan, and the gate on EN_B is kept as the first choice.
-     - Nothing to cover. The length is chosen by the MS sizing study (not built yet).
+     - Nothing to cover. The sizing study (doc/optical_sensor.rst section 4) chose MS at 1.5 um with its gate on EN_B.
+   * - D13
+     - The Verilog model holds the alarm that the circuit clears by itself. Review case 7.1.
+     - S
+     - A strike 2 us after EN_B falls, read just before the next 10 us reset. The model held ALARM_B low until EN_B rose, while the cell clears in about 0.1 us at hot, fast corners. The recovery bench on the extracted cell gave 0.097 us of alarm at fs, 125 C, 1.98 V, so the case held.
+     - Fixed. The model's ``light`` task takes the light's duration, and ALARM_B stays low for that duration plus ``TAIL_NS`` (default 6.542 ns, the shortest tail of ``make characterise``), or until EN_B rises. The datasheet states that ALARM_B must set an asynchronous latch.
+     - ``tests/test_verilog.py`` with ``benches/optical_sensor/model_tb.v``: reset, arm, a 100 ns and a 10 ns strike, each read 2 us later, and re-arm. The hold-until-reset model of ``tests/cases/optical_sensor_latching.v`` fails it at the 2 us read.
+   * - D14
+     - The reset policy row never tests a band edge. Review case 7.2.
+     - S
+     - Bands split midway leave the 27 C band's interval set at 27 C up to 76 C, where leakage is about 40 times higher, while the row tests readings of -45, 22 and 120 C only.
+     - Not built yet. Fixed band edges every 10 C from -50 to 130 C, each band's interval from dark runs at its upper edge plus 5 C over the class's corners and both supply ends (architecture 10.4). The rule stands in the pending row of reset_policy_margin.
+     - reset_policy_margin row and the policy test at every band edge (not built yet)
+   * - D15
+     - The fault map judges 10 ns attacks by the 100 ns alarm. Review case 7.3.
+     - S
+     - A spot where Q flips at strength 1 and the 100 ns alarm needs 0.2 is counted as protected, though a 10 ns pulse of strength 1 flips Q without an alarm. The sensor's side held on the extracted cell: at tt, 27 C, 1.8 V the 10 ns threshold is 0.338 uA and the 100 ns threshold 0.034 uA, 9.8 times less (``make characterise``).
+     - Not built yet. The map searches each width for every spot and reports the protected distance of the worst width. The rule stands in the pending row of the fault map, and flip_ratio_10ns is a locked row.
+     - fault-map bench at 10 and 100 ns and the flip_ratio_10ns row (not built yet)
+   * - D16
+     - Mirror mismatch can put a die in the wrong skew class. Review case 7.4.
+     - S
+     - The input device's error of the footer or header mirror is common to all seven stages. The mirror primitive's test cell gives -2.08 to +2.10 % at three sigma about the mean (mirror_mismatch of ``signoff run signoff/primitives.toml``, 40 samples at tt), the size of error that moves a die 1 % inside its boundary into the next class.
+     - Not built yet. skew_margin_mismatch is a locked row, and until it is met the policy takes the shortest interval over all skew classes in each band. Both stand in the pending rows of the monitor and the policy.
+     - skew_margin_mismatch row (not built yet)
+   * - D17
+     - Trimming at each test supply hides the monitor's supply error. Review case 7.5.
+     - S
+     - A bench that trims at 1.62 V for the 1.62 V run has zero error at 27 C by construction, and about 8 C of supply error is never seen.
+     - Not built yet. One trim per die at 27 C and 1.8 V serves every temperature and supply (architecture 10.2). The rule stands in the pending row of temperature_error.
+     - temperature_error row at 1.62 and 1.98 V (not built yet)
+   * - D18
+     - The sensor of the first layout fails row 1 at the fast-PMOS hot corner.
+     - S
+     - The review gave a trip point of 1.19 V and SN of 1.14 V at fs, 125 C, 1.98 V for MS at 2 um and MP at twice MN. The pulse bench on the first layout's extracted cell (commit 8977a71) gave a trip point of 1.104 V and a 100 ns threshold of 0.351 uA there, so on this project's benches row 1 held with 30 % to spare. The finding did not reproduce.
+     - The inverter ratio was swept anyway (doc/optical_sensor.rst section 4). MN at twice MP lowers the hot trip point and the 100 ns threshold at that corner to 0.091 uA.
+     - alarm_100ns and alarm_10ns rows at every corner, temperature and supply of ``signoff run signoff/optical_sensor.toml``
+   * - D19
+     - The model's alarm width comes from the wrong pulse.
+     - S
+     - A model whose alarm lasts the recovery bench's width (100 ns pulse) is about eight times too long for a 10 ns strike.
+     - Fixed with D13. The alarm lasts the light's duration plus the tail.
+     - ``tests/test_verilog.py``: the model of ``tests/cases/optical_sensor_fixed_width.v``, whose alarm lasts 100 ns plus the tail for every strike, fails the 10 ns strike and passes the 100 ns one.
+   * - D20
+     - CI overruns 60 minutes on two cores once the monitor lands.
+     - S
+     - The skew mismatch row, the map's extra widths and the policy test take the plan's table from about 80 to about 118 CPU minutes.
+     - Not built yet. Budgets are re-set from measured times and cut at the bench, never by dropping a corner or a row.
+     - CI's printed step times and the CPU table below
+   * - D21
+     - No temperature band holds a reading of -45 C.
+     - M
+     - At a true -40 C the policy row looks up a reading of -45 C, below the first band.
+     - Not built yet. Bands run from -50 to 130 C, and a reading outside the table takes its shortest interval.
+     - policy tests at -45 and 130 C (not built yet)
+   * - D22
+     - The skew classes were named backwards for this kit.
+     - M
+     - fs is slow NMOS and fast PMOS in this kit, so a bench that took the truth from the names would fail or pass with the classes swapped.
+     - Not built yet for the monitor. The sensor's benches take no strength from a corner's name. They run every corner, and the sizing study records fs as the corner of the lowest 100 ns margin from measurement.
+     - a unit test of the saturation currents at each corner (not built yet)
 
 Coverage status
 ===============
 
-The layout path of the optical sensor and the layout primitives exist at present. The sensor has its schematic, layout and LEF, with DRC, LVS, extraction and LEF passing sign-off. The seven primitive test cells pass DRC, LVS, extraction and the three rows of ``signoff/primitives.limits.toml`` in ``signoff run signoff/primitives.toml``, and the planted fault "guard ring deleted" is caught there by the own guard-ring check (architecture section 11). None of the tests, rows or runs named in the last column for D1 to D11 has been built, and no finding is covered yet. Each entry will name the test or sign-off row once it exists and passes.
+The optical sensor has its schematic, layout, LEF, Verilog model, the pulse, dark and recovery benches, and its datasheet (doc/optical_sensor.rst). ``signoff run signoff/optical_sensor.toml`` passes drc, lvs, pex, lef, rebuilt and the lock, and meets alarm_100ns, alarm_10ns, dark_margin, dark_margin_mismatch and width on the extracted netlist at every corner, temperature and supply. Its run ends SIGNOFF OPEN on the rows whose benches are not written yet (flip-flop, noise, reset policy) and on the height row, whose pending reason starts with 'tool:'. The seven primitive test cells pass DRC, LVS, extraction and the three rows of ``signoff/primitives.limits.toml`` in ``signoff run signoff/primitives.toml``, and the planted fault "guard ring deleted" is caught there by the own guard-ring check (architecture section 11).
 
-CI prints the time of each step from the first build. The sensor benches whose time D5 budgets are not built yet.
+Of the findings, D3 (except the .noise operating point), D10, D11, D12, D13 and D19 are covered by the tests and rows named above, and D18 was run and did not reproduce. D1, D2, D4, D6 to D9, D14 to D17 and D20 to D22 wait for the parts not built yet (laser model, fault map, flip-flop and noise benches, planted sensor faults, monitor and reset policy). The review cases of issue 7 are D13 to D17.
 
 CPU budget per bench
 ====================
 
-The CPU time allowed for each step of CI is listed below. The measured values are user plus system time from ``/usr/bin/time`` on ``make all`` (with the virtual environment already built), on ``make pytest``, on ``signoff run signoff/optical_sensor.toml`` and ``signoff run signoff/primitives.toml``, and on ``signoff run signoff/primitives.toml --only faults``, on the 8-core development machine. The sensor and build figures come from layout checks, so no simulation corner applies. The primitives figure includes the 125 bench runs of its three rows (45 mirror runs at the five corners, each at three temperatures and three supplies, and 40 mismatch samples each of the mirror and the pair at tt, 27 C, 1.8 V), which took 33.4 s of it when run alone (--only spec). Steps whose benches are not built yet are not measured.
+The CPU time allowed for each step of CI is listed below. The measured values are user plus system time from ``/usr/bin/time`` on ``make all`` (with the virtual environment already built), on ``make pytest``, on ``make own-checks``, on ``signoff run signoff/optical_sensor.toml`` and ``signoff run signoff/primitives.toml``, and on ``signoff run signoff/primitives.toml --only faults``, on the 8-core development machine. The sensor's figure covers its benches at every corner, temperature and supply of its limits file. The primitives figure includes the 125 bench runs of its three rows (45 mirror runs at the five corners, each at three temperatures and three supplies, and 40 mismatch samples each of the mirror and the pair at tt, 27 C, 1.8 V), which took 33.4 s of it when run alone (--only spec). Steps whose benches are not built yet are not measured.
 
 .. list-table::
    :header-rows: 1
@@ -123,19 +183,19 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - build
      - eight cells (GDS, netlists, the sensor's LEF)
      - 2 min
-     - 14.2 s
+     - 15.0 s
    * - pytest with coarse fault map
      - about 100 spots
      - 8 min
-     - 7.9 s, unit tests only (no fault map yet)
+     - 140.6 s: unit tests, the sensor decks on ideal stand-ins (36 runs), the gmin test (10 dark runs) and the model testbench; no fault map yet
    * - signoff primitives
      - 6 cells, 45 mirror runs, 80 mismatch runs
      - 8 min
-     - 37.8 s, seven cells
+     - 50.8 s, seven cells
    * - signoff optical_sensor
      - 45 runs of pulse, dark, noise and flipflop, 40 mismatch runs, 5 recovery runs
      - 25 min
-     - 6.9 s, layout checks only (no bench yet)
+     - 121.6 s: layout checks and 145 bench runs. Measured alone with ``signoff sim``, pulse took 72.8 s for 50 runs (45 points and the five corners of the stretch rows), dark 38.3 s for 90 runs (45 points, 40 mismatch samples, five corners), recovery 7.1 s for 5 runs. The noise and flip-flop benches are not built yet.
    * - planted faults
      - 45 pulse runs and two LVS runs
      - 5 min
@@ -157,8 +217,10 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
      - 10 min
      - not measured yet
    * - own layout checks
-     - cell size, guard ring, diode perimeter, photodiode capacitance (one ``signoff extract`` and one ngspice run)
+     - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (two ``signoff extract`` and two ngspice runs)
      - none in the plan
-     - 7.6 s
+     - 11.1 s
 
-The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 47 s of wall time on the development machine with the present steps.
+The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took FRESH s of wall time on the development machine with the present steps.
+
+Two sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs) and ``make characterise`` 12.9 CPU minutes (135 runs), both measured with ``/usr/bin/time``.

@@ -40,7 +40,7 @@ def farads(text):
 
 
 def wiring_capacitance(path, net="SN"):
-    """Sum of the extracted capacitors on one net, in fF."""
+    """Sum of the extracted capacitors on one net, in fF; SPICE names ignore case."""
     try:
         lines = logical_lines(read(path))
     except NetlistError as error:
@@ -52,7 +52,7 @@ def wiring_capacitance(path, net="SN"):
             continue
         if len(words) < 4:
             raise HandCheckError(f"{path}: capacitor line '{line}' is garbled")
-        if net in words[1:3]:
+        if net.lower() in (word.lower() for word in words[1:3]):
             total += farads(words[3])
             found += 1
     if not found:

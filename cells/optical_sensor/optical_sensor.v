@@ -19,10 +19,10 @@ module optical_sensor (EN_B, ALARM_B, VPWR, VGND, VPB, VNB);
     // verilator lint_on UNUSEDSIGNAL
 
     // Time ALARM_B stays low after the light ends, in ns. The default is the
-    // shortest recovery.tail_ns of the extracted cell over the corners of
-    // signoff/optical_sensor.toml, so the model never holds an alarm longer
-    // than the cell can.
-    parameter real TAIL_NS = 0.98;
+    // shortest tail_ns of doc/optical_sensor_characterisation.csv (the
+    // recovery bench on the extracted cell at every corner, temperature and
+    // supply), so the model never holds an alarm longer than the cell can.
+    parameter real TAIL_NS = 6.542;
 
     // -------------------------------------------------------------------------
     // State

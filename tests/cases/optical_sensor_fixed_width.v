@@ -18,11 +18,8 @@ module optical_sensor (EN_B, ALARM_B, VPWR, VGND, VPB, VNB);
     inout  wire VNB;
     // verilator lint_on UNUSEDSIGNAL
 
-    // Time ALARM_B stays low after the light ends, in ns. The default is the
-    // shortest recovery.tail_ns of the extracted cell over the corners of
-    // signoff/optical_sensor.toml, so the model never holds an alarm longer
-    // than the cell can.
-    parameter real TAIL_NS = 0.98;
+    // Tail as in the product model
+    parameter real TAIL_NS = 6.542;
 
     // -------------------------------------------------------------------------
     // State

@@ -22,7 +22,7 @@ module optical_sensor (EN_B, ALARM_B, VPWR, VGND, VPB, VNB);
     // Reset and light strike
     // -------------------------------------------------------------------------
 
-    parameter real TAIL_NS = 0.98;
+    parameter real TAIL_NS = 6.542;
 
     event strike;
 

@@ -1,0 +1,213 @@
+==============
+Optical sensor
+==============
+
+.. sectnum::
+   :suffix: .
+
+Circuit
+=======
+
+``optical_sensor`` detects a laser strike on the light itself. It is a row cell of sky130_fd_sc_hd, placed among the cells it protects, after the four-transistor sensor of the sub-Vt optical sensor paper. MD resets the sensing node SN, the source junction of MS to the n-well is the photodiode, and MN with MP form the alarm inverter.
+
+The devices and their sizes are listed below. The sizes come from the study of section 4 and are kept in ``cells/optical_sensor/sizes.toml`` and the xschem schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 10 10 10 8 34
+
+   * - Device
+     - Type, W/L (um)
+     - Drain
+     - Gate
+     - Source
+     - Bulk
+     - Role
+   * - MD
+     - nfet_01v8, 0.42/0.15
+     - SN
+     - EN_B
+     - VGND
+     - VNB
+     - resets SN while EN_B is high
+   * - MS
+     - pfet_01v8, 0.42/1.5
+     - VGND
+     - EN_B
+     - SN
+     - VPB
+     - photodiode (its 1.0 um2 source junction to the n-well) and weak recovery path
+   * - MNa, MNb
+     - nfet_01v8, 2 x 0.42/0.15
+     - ALARM_B
+     - SN
+     - VGND
+     - VNB
+     - alarm inverter pull-down
+   * - MP
+     - pfet_01v8, 0.42/0.15
+     - ALARM_B
+     - SN
+     - VPWR
+     - VPB
+     - alarm inverter pull-up
+
+The ports follow the kit's conventions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Meaning
+   * - EN_B
+     - input
+     - active-low enable. High resets SN to ground and holds ALARM_B high, low arms the sensor.
+   * - ALARM_B
+     - output
+     - low while light has raised SN above the inverter trip point
+   * - VPWR, VGND
+     - supply
+     - met1 rails at the cell's top and bottom edges
+   * - VPB, VNB
+     - bulk
+     - n-well and substrate, tied by the row's tap cells
+
+Operation
+=========
+
+While EN_B is high, MD holds SN at ground. When EN_B falls, SN is left about 85 to 115 mV below ground by the coupling of the EN_B edge through MD and MS. Light on the MS source junction drives a photocurrent from VPB into SN. When SN passes the trip point of the inverter, ALARM_B falls.
+
+MS has its gate on EN_B, so it conducts in weak inversion while the sensor is armed. After the light stops it pulls SN back below the trip point, and ALARM_B rises by itself, from about 0.1 us after a 100 ns pulse at hot, fast corners to more than 1 ms at sf, -40 C (section 5). **ALARM_B must therefore set an asynchronous latch in the protected logic**, a set-reset latch or the asynchronous set of a flip-flop. Sampling ALARM_B at the next reset is not enough, because a strike early in the reset period has usually cleared by then.
+
+In the dark, junction leakage lifts SN slowly, and most at 125 C. The sensor is reset every 10 us, the period at which the dark margin of row 4 is specified. SN is at most 29 mV above ground 10 us after EN_B falls at every corner, and reaches 188 to 524 mV after 100 us at 125 C (section 5), so a longer period needs the reset policy of the temperature monitor.
+
+Layout
+======
+
+The cell is 11 sites wide (5.06 um) and one row high (2.72 um), tapless like the kit's cells. MS and MP sit in the n-well, MD and the two fingers of MN below it. The SN diffusion of MS is L-shaped: the full 0.42 um channel height runs 1.07 um to the right of the gate, and a lower part steps down to 1.51 um. Magic extracts it as MS's SN terminal with 1.00 um2 and 4.09 um (``signoff extract signoff/optical_sensor.toml optical_sensor``), and those values are in the schematic. The n-well overhangs the boundary by 0.19 um on each side, so the cell measures 5.44 um over every drawn layer. EN_B and ALARM_B are li1 pins on track crossings, and SN is labelled on li1 in the top cell.
+
+.. figure:: figures/optical_sensor.png
+   :width: 70%
+
+   The cell as drawn by ``cells/optical_sensor/layout.py``, rendered by ``make figures``.
+
+Sizing study
+============
+
+MS length, the inverter ratio and the area of the MS source diffusion were swept together on schematic-level variants of the cell. MS length sets the trade between the alarm thresholds (a strong MS needs more photocurrent) and the recovery and dark drift. The ratio moves the trip point, which is highest at fs (slow NMOS, fast PMOS in this kit), 125 C, 1.98 V, where row 1 is hardest, and lowest at sf, -40 C, 1.62 V, where the dark margin is smallest. The photodiode area adds capacitance to SN, which raises the 10 ns threshold, and collects laser current in proportion to its area.
+
+The swept values are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Parameter
+     - Values
+   * - MS length
+     - 1.0, 1.5, 2.0, 2.5, 3.0 um, width 0.42 um
+   * - inverter
+     - MP at twice MN (0.84/0.42 um, the paper's ratio), equal widths (0.42 um), MN at twice MP (two fingers of 0.42 um against 0.42 um)
+   * - photodiode area
+     - minimum (0.12 um2, the contacted region), 0.5 um2 and 1.0 um2, with the perimeter of an L-shaped region
+
+Each variant ran the pulse bench at fs, 125 C, 1.98 V, the dark bench at sf, -40 C, 1.62 V and at every process corner at 125 C, 1.98 V, and the recovery bench at tt at -40, 27 and 125 C and at sf, -40 C, 1.62 V and fs, 125 C, 1.98 V. The table below was made by ``make sizing`` (``benches/optical_sensor/sizing.py``, 540 ngspice runs, 50 CPU minutes). Thresholds are at fs, 125 C, 1.98 V; the SN columns give the highest value over the process corners at 125 C, 1.98 V. Every variant reached the 1 ms ceiling of the recovery bench at sf, -40 C, 1.62 V, so that column is left out.
+
+.. include:: optical_sensor_sizing.rst
+
+Every variant keeps rows 2 and 4 with wide margins. Row 1 (0.5 uA at 100 ns) fails at MS 1.0 and 1.5 um with MP at twice MN (0.888 and 0.507 uA), because MS clamps SN below the high trip point of that inverter. The largest area, 1.0 um2, keeps every row, so it was chosen. Among the 1.0 um2 variants, MS at 1.5 um with MN at twice MP gives the least 10 ns threshold over the photodiode area (0.351 uA/um2), with a 100 ns threshold of 0.091 uA, 5.5 times under the limit, and was chosen. Its alarm lasts 111 us after the recovery pulse at tt, -40 C, and 2.3 us at 27 C.
+
+Specification
+=============
+
+The rows of ``signoff/optical_sensor.limits.toml`` hold at every process corner, at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V, on the netlist that ``signoff`` extracts from the layout. The table below gives the worst value of each row over those points from ``signoff run signoff/optical_sensor.toml``. The rows whose benches are not written yet (flip-flop, noise, reset policy) are not measured, and the height row is open because signoff's bounding box takes in the rails and n-well of a row cell (2.72 um boundary, checked by ``make size-check``). The stretch rows are printed and gate nothing.
+
+.. include:: optical_sensor_rows.rst
+
+The recovery stretch row (0.1 to 20 us) is met at tt, 27 C (3.03 us) and ss, 125 C (0.244 us) only. At ff, -40 C it is 96.7 us, at sf, -40 C the alarm had not cleared at the 1 ms ceiling, and at fs, 125 C it is 0.0973 us. MS carries too little current to clear the alarm quickly at the cold corners, and a stronger MS would fail row 1 at fs, 125 C. A user that needs the alarm cleared sooner resets the sensor with EN_B.
+
+Benches and characterisation
+============================
+
+The benches are ngspice decks under ``benches/optical_sensor/``. Each instantiates the cell by name, feeds it from {vdd}, loads ALARM_B with 5 fF (two gate inputs and their wire), sets gmin to 1e-15 S and prints its figures as "name = number".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Deck
+     - Method
+   * - ``pulse.sp``
+     - EN_B falls at 10 ns and the light starts at 20 ns, where SN is lowest. A log-spaced bisection of the amplitude of 5, 10 and 100 ns pulses with 100 ps edges, from 1 nA to a 20 uA ceiling, stops when the bracket is within 2 %. An alarm is ALARM_B below VDD/2 within the pulse plus 5 ns. A threshold not reached below the ceiling prints the ceiling with a note. The sense capacitance is a 10 nA step over 5 ns against the same run in the dark.
+   * - ``dark.sp``
+     - SN 10 us and 100 us after EN_B falls, the trip point from a DC sweep of SN forced through 1 Ohm (output equal to input), and the supply current from VPWR and VPB with SN held at its 10 us value.
+   * - ``recovery.sp``
+     - ALARM_B low time after a 0.5 uA, 100 ns pulse with EN_B held low, and the tail from the end of the light to ALARM_B rising. A 2 us run with 100 ps steps serves the hot corners, and a 1 ms run with 1 us steps the others. A cell not recovered at 1 ms prints 1000 us with a note.
+   * - ``capacitance.sp``
+     - small-signal capacitance of SN at 100 MHz, with SN held at -0.1 V through an inductor, for the hand check of section 7
+
+``make characterise`` runs the pulse, dark and recovery decks on the extracted cell at every process corner, temperature and supply (135 ngspice runs, 13 CPU minutes, kit corners without the res and cap corners) and writes ``doc/optical_sensor_characterisation.csv``. Its figures of rows 1, 2 and 4 agree with those of the signoff run within 0.3 % at all 45 points, although the signoff run adds the res and cap corners to ss and ff. The recovery figures over temperature are summarised below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Process
+     - Alarm width at -40 C (us)
+     - at 27 C (us)
+     - at 125 C (us)
+   * - tt
+     - 57 to 709
+     - 1.9 to 6.0
+     - 0.18 to 0.26
+   * - ss
+     - 29 to 595
+     - 1.3 to 5.1
+     - 0.16 to 0.24
+   * - ff
+     - 97 to 642
+     - 2.5 to 6.3
+     - 0.19 to 0.26
+   * - sf
+     - not cleared at 1 ms
+     - 288 to 572, not cleared at 1 ms at 1.62 V
+     - 2.3 to 5.3
+   * - fs
+     - 0.64 to 2.3
+     - 0.14 to 0.22
+     - 0.097 to 0.103
+
+Each range runs over 1.62, 1.8 and 1.98 V, the widest alarm at 1.62 V. The shortest tail is 6.54 ns, at fs, 125 C, 1.98 V, which is the default tail of the Verilog model (section 8). The other extremes of the characterisation are a 10 ns threshold of 0.258 to 0.460 uA, a 100 ns threshold of 0.026 to 0.091 uA, a 5 ns threshold of 0.507 to 0.906 uA, a sense capacitance of 3.31 to 3.56 fF, a dark margin of 603 to 1070 mV, SN at 10 us of -110 to 29 mV, and an armed dark supply current of 6.6e-6 to 0.44 nA (sf, 125 C, 1.98 V).
+
+Hand checks
+===========
+
+Two figures are compared with hand calculations at tt, 27 C, 1.8 V by ``make hand-check`` (``python -m taclight.hand_checks``), which fails outside 30 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 35 15
+
+   * - Figure
+     - Simulated
+     - By hand
+     - Ratio
+   * - 10 ns threshold
+     - 0.338 uA
+     - 0.303 uA, C_SN (3.43 fF) times the trip point less dark SN (794 mV less -99 mV) over 10.1 ns
+     - 1.114
+   * - sense capacitance
+     - 3.429 fF
+     - 3.437 fF, the extracted wiring on SN (0.900 fF) and the devices of the schematic at SN = -0.1 V from ``capacitance.sp`` (2.537 fF)
+     - 0.998
+
+The threshold is 11 % above the charge alone because MS carries part of the photocurrent. The 10.1 ns counts the charge of the two 100 ps edges. The decks themselves are tested on ideal stand-ins with known answers in ``tests/test_bench.py``: a capacitor with a resistor and an inverter that trips at 0.8 V, for the thresholds (within the 2 % of the search), the ceiling, the sense capacitance, the recovery width and tail, and the trip point.
+
+Verilog model
+=============
+
+``cells/optical_sensor/optical_sensor.v`` models the reset, the alarm and its self-recovery. ALARM_B is 1 while EN_B is 1. A testbench strikes the cell with the task ``dut.light(duration_ns)``. With EN_B at 0, ALARM_B falls at once and stays low for the light's duration plus ``TAIL_NS``, then rises by itself, or at once when EN_B rises. A light still on when EN_B falls raises the alarm at that moment, and a strike while EN_B is 1 does nothing. ``TAIL_NS`` defaults to 6.542 ns, the shortest tail of the characterisation, so the model never holds an alarm longer than the cell. An unknown EN_B gives an unknown ALARM_B, and with ``USE_POWER_PINS`` so do unpowered rails.
+
+``benches/optical_sensor/model_tb.v`` runs reset, arm, a 100 ns strike and a 10 ns strike, each read 2 us later, overlapping strikes, a reset during an alarm and a re-arm under light. ``tests/test_verilog.py`` runs it with Icarus and requires that a model holding the alarm until reset, and one with a fixed 100 ns alarm, both fail.

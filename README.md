@@ -26,6 +26,15 @@ Each cell has a folder under `cells/` with its xschem schematic, the netlist
 written from the schematic (committed), the layout generator `layout.py` and
 its `sizes.toml`. The optical sensor also has its symbol, the LEF abstract
 written by Magic from the GDS (committed) and a behavioural Verilog model.
+Its datasheet is `doc/optical_sensor.rst`. ALARM_B clears by itself after the
+light, so it must set an asynchronous latch in the protected logic.
+
+The sensor's benches are ngspice decks in `benches/optical_sensor/`: the
+pulse thresholds (`pulse.sp`), the dark margin and supply current (`dark.sp`)
+and the alarm width after a strike (`recovery.sp`), which `signoff` runs on
+the extracted cell, and `model_tb.v`, the Icarus testbench of the Verilog
+model. In a logic simulation a strike is the task call
+`dut.light(duration_ns)`.
 
 The layout primitives of `taclight.primitives` each have a test cell with
 its own taps, signed off by `signoff/primitives.toml` and described in
@@ -44,7 +53,13 @@ On a fresh machine with the tools listed below, two commands do everything:
 package with its dependencies from PyPI, among them laygo2 0.6.9 (pinned in
 `pyproject.toml`). After a change to a schematic or layout, `make views`
 copies the built netlists and LEF over the committed ones, and `make figures`
-renders the test cell pictures of `doc/primitives.rst` with KLayout.
+renders the cell pictures of the datasheets with KLayout.
+
+Three targets rewrite committed study results and run outside CI:
+
+    make sizing        # sensor sizing study on schematic variants (about 50 CPU minutes)
+    make characterise  # sensor benches on the extracted cell at every corner, temperature and supply
+    make datasheet     # specification table of doc/optical_sensor.rst from the last signoff run
 
 ## Tools
 
@@ -56,8 +71,9 @@ The project needs these tools on PATH, with the SKY130 kit (sky130A) under
 | python3 (3.11 or newer) | layout library, generators, tests |
 | xschem | netlist from the schematic |
 | magic | LEF abstract |
-| klayout | test cell pictures (`klayout -zz`) |
-| iverilog | compile test of the Verilog models |
+| klayout | cell pictures (`klayout -zz`) |
+| ngspice | the project's own bench runs (sizing study, characterisation, tests) |
+| iverilog, vvp | compile and testbench of the Verilog model |
 | signoff | the project's sign-off: DRC, LVS, extraction, LEF, specification rows |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
@@ -73,8 +89,9 @@ the locked specification and are never edited here.
 | taclight/export | laygo2 design to klayout.db and GDS, Magic script for LEF |
 | taclight/primitives | device row, matched pair, current mirror, tap row, guard ring, photodiode |
 | taclight/checks | own layout checks (cell size, guard ring, diode perimeter) |
+| taclight/bench.py, hand_checks.py, datasheet.py | own ngspice runs, hand calculations of the sensor's figures, datasheet tables |
 | cells/NAME | schematic, netlist, layout generator and sizes; the sensor's symbol, LEF and Verilog |
-| benches/NAME | ngspice decks of each block's benches |
+| benches/NAME | ngspice decks and scripts of each block's benches |
 | signoff | sign-off configurations, locked limits, pending list |
 | doc | design notes and the review table |
 | tests | pytest suites, with inputs in tests/cases |

@@ -6,3 +6,5 @@ files this project cannot change.
 | where | what fails | found by |
 |---|---|---|
 | ../shared/design-review.md D6, ../shared/architecture.md 10.2 | The count resolution does not add up. 1/317 to 1/105 is 0.32 to 0.95% a count, which at 0.6%/K is 0.53 to 1.6 K, not the 0.85 to 1.4 K stated. With the 1 ms window the lowest count is about 1050, so one count is 0.16 K, above the "under 0.15 K" stated. | arithmetic on the figures as written |
+| ../shared/design-review.md D18, ../shared/architecture.md 5.1 | The first layout (MS 2 um, MP at twice MN) is said to fail row 1 at fs, 125 C, 1.98 V, with a trip point of 1.19 V and SN lifted only to 1.14 V by 0.5 uA for 100 ns. On this project's benches the first layout's extracted cell (commit 8977a71, `signoff sim signoff/optical_sensor.toml pulse --corner fs`) has a trip point of 1.104 V and a 100 ns threshold of 0.351 uA there, so row 1 held with 30 % to spare. The sizing of the cell was redone anyway. | pulse and dark benches on the old cell |
+| ../shared/architecture.md 5.4, ../shared/design-review.md D29 | Each added square micrometre of MS source is said to put about 1 fF on SN. The sizing study measured 2.23 fF at the minimum area (0.12 um2) and 2.75 fF at 1.0 um2 (MP at twice MN, MS 1.5 um, fs, 125 C, 1.98 V, `make sizing`), about 0.6 fF per um2 at the dark point, where the junction is reverse biased by about 2 V. | sizing study |
