@@ -221,6 +221,6 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
      - none in the plan
      - 11.1 s
 
-The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took FRESH s of wall time on the development machine with the present steps.
+The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 119 s of wall time on the development machine with the present steps.
 
 Two sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs) and ``make characterise`` 12.9 CPU minutes (135 runs), both measured with ``/usr/bin/time``.
