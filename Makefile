@@ -148,7 +148,7 @@ diode-check: build/extracted/photodiode.spice
 junction-check: build/extracted/photodiode.spice
 	$(PYTHON) -m taclight.checks.junction_cap
 
-# 10 ns threshold and sense capacitance of doc/optical_sensor_characterisation.csv by hand
+# 10 ns threshold and sense capacitance of doc/optical_sensor_characterisation.csv against hand calculations
 hand-check: build/extracted/optical_sensor.spice
 	$(PYTHON) -m taclight.hand_checks
 

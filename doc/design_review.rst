@@ -140,7 +140,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - A model whose alarm lasts the recovery bench's width (100 ns pulse) is about eight times too long for a 10 ns strike.
      - Fixed with D13. The alarm lasts the light's duration plus the tail.
-     - ``tests/test_verilog.py``: the model of ``tests/cases/optical_sensor_fixed_width.v``, whose alarm lasts 100 ns plus the tail for every strike, fails the 10 ns strike and passes the 100 ns one.
+     - ``tests/test_verilog.py``: a copy of the model whose alarm lasts 100 ns plus the tail for every strike, made from the product model in the test, fails the 10 ns strike and passes the 100 ns one.
    * - D20
      - CI overruns 60 minutes on two cores once the monitor lands.
      - S

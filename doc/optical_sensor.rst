@@ -117,7 +117,7 @@ Each variant ran the pulse bench at fs, 125 C, 1.98 V, the dark bench at sf, -40
 
 .. include:: optical_sensor_sizing.rst
 
-Every variant keeps rows 2 and 4 with wide margins. Row 1 (0.5 uA at 100 ns) fails at MS 1.0 and 1.5 um with MP at twice MN (0.888 and 0.507 uA), because MS clamps SN below the high trip point of that inverter. The largest area, 1.0 um2, keeps every row, so it was chosen. Among the 1.0 um2 variants, MS at 1.5 um with MN at twice MP gives the least 10 ns threshold over the photodiode area (0.351 uA/um2), with a 100 ns threshold of 0.091 uA, 5.5 times under the limit, and was chosen. Its alarm lasts 111 us after the recovery pulse at tt, -40 C, and 2.3 us at 27 C.
+At the study's points every variant keeps rows 2 and 4 with wide margins. Row 1 (0.5 uA at 100 ns) fails at MS 1.0 and 1.5 um with MP at twice MN (0.888 and 0.507 uA), because MS clamps SN below the high trip point of that inverter. The largest area, 1.0 um2, keeps every row, so it was chosen. Among the 1.0 um2 variants, MS at 1.5 um with MN at twice MP gives the least 10 ns threshold over the photodiode area (0.351 uA/um2), with a 100 ns threshold of 0.091 uA, 5.5 times under the limit, and was chosen. Its alarm lasts 111 us after the recovery pulse at tt, -40 C, and 2.3 us at 27 C.
 
 Specification
 =============
@@ -192,7 +192,7 @@ Two figures are compared with hand calculations at tt, 27 C, 1.8 V by ``make han
 
    * - Figure
      - Simulated
-     - By hand
+     - Hand calculation
      - Ratio
    * - 10 ns threshold
      - 0.338 uA

@@ -73,7 +73,7 @@ def agree(measured, expected, what, tolerance=TOLERANCE):
         raise HandCheckError(f"{what}: expected value {expected} is not positive")
     ratio = measured / expected
     if not 1 - tolerance <= ratio <= 1 + tolerance:
-        raise HandCheckError(f"{what}: {measured:.4g} against {expected:.4g} by hand, "
+        raise HandCheckError(f"{what}: {measured:.4g} against {expected:.4g} from the hand calculation, "
                              f"ratio {ratio:.3f}, outside 1 +- {tolerance}")
     return ratio
 

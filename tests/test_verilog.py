@@ -43,8 +43,14 @@ def test_model_that_holds_the_alarm_until_reset_fails(root, cases, tmp_path):
     assert "read 2 us after the 100 ns strike" in output
 
 
-def test_model_with_one_alarm_width_fails_the_short_strike(root, cases, tmp_path):
-    output = run_model_bench(root, tmp_path, cases / "optical_sensor_fixed_width.v")
+def test_model_with_one_alarm_width_fails_the_short_strike(root, tmp_path):
+    # the product model with every alarm as long as the recovery bench's 100 ns pulse
+    text = (root / "cells" / "optical_sensor" / "optical_sensor.v").read_text()
+    strike = "                hold(light_end + TAIL_NS);\n            else if"
+    assert text.count(strike) == 1, "the model's strike line has changed"
+    model = tmp_path / "optical_sensor_fixed_width.v"
+    model.write_text(text.replace(strike, strike.replace("light_end", "$realtime + 100.0")))
+    output = run_model_bench(root, tmp_path, model)
     assert "MODEL FAIL" in output
     assert "(10 ns strike)" in output and "(100 ns strike)" not in output
 
