@@ -77,16 +77,16 @@ The ports follow the kit's conventions.
 Operation
 =========
 
-While EN_B is high, MD holds SN at ground. When EN_B falls, SN is left about 85 to 115 mV below ground by the coupling of the EN_B edge through MD and MS. Light on the MS source junction drives a photocurrent from VPB into SN. When SN passes the trip point of the inverter, ALARM_B falls.
+While EN_B is high, MD holds SN at ground. When EN_B falls, SN is left about 80 to 115 mV below ground by the coupling of the EN_B edge through MD and MS (pulse bench on the extracted cell, every corner of ``signoff run signoff/optical_sensor.toml``). Light on the MS source junction drives a photocurrent from VPB into SN. When SN passes the trip point of the inverter, ALARM_B falls.
 
-MS has its gate on EN_B, so it conducts in weak inversion while the sensor is armed. After the light stops it pulls SN back below the trip point, and ALARM_B rises by itself, from about 0.1 us after a 100 ns pulse at hot, fast corners to more than 1 ms at sf, -40 C (section 5). **ALARM_B must therefore set an asynchronous latch in the protected logic**, a set-reset latch or the asynchronous set of a flip-flop. Sampling ALARM_B at the next reset is not enough, because a strike early in the reset period has usually cleared by then.
+MS has its gate on EN_B, so it conducts in weak inversion while the sensor is armed. After the light stops it pulls SN back below the trip point, and ALARM_B rises by itself, from about 0.1 us after a 100 ns pulse at hot, fast corners to more than 1 ms at sf, -40 C (``make characterise``, section 6). **ALARM_B must therefore set an asynchronous latch in the protected logic**, a set-reset latch or the asynchronous set of a flip-flop. Sampling ALARM_B at the next reset is not enough, because a strike early in the reset period has usually cleared by then.
 
-In the dark, junction leakage lifts SN slowly, and most at 125 C. The sensor is reset every 10 us, the period at which the dark margin of row 4 is specified. SN is at most 29 mV above ground 10 us after EN_B falls at every corner, and reaches 188 to 524 mV after 100 us at 125 C (section 5), so a longer period needs the reset policy of the temperature monitor.
+In the dark, junction leakage lifts SN slowly, and most at 125 C. The sensor is reset every 10 us, the period at which the dark margin of row 4 is specified. SN is at most 29 mV above ground 10 us after EN_B falls at every corner, and reaches 188 to 524 mV after 100 us at 125 C (``make characterise``, every process corner and supply, section 6), so a longer period needs the reset policy of the temperature monitor.
 
 Layout
 ======
 
-The cell is 11 sites wide (5.06 um) and one row high (2.72 um), tapless like the kit's cells. MS and MP sit in the n-well, MD and the two fingers of MN below it. The SN diffusion of MS is L-shaped: the full 0.42 um channel height runs 1.07 um to the right of the gate, and a lower part steps down to 1.51 um. Magic extracts it as MS's SN terminal with 1.00 um2 and 4.09 um (``signoff extract signoff/optical_sensor.toml optical_sensor``), and those values are in the schematic. The n-well overhangs the boundary by 0.19 um on each side, so the cell measures 5.44 um over every drawn layer. EN_B and ALARM_B are li1 pins on track crossings, and SN is labelled on li1 in the top cell.
+The cell is 11 sites wide (5.06 um) and one row high (2.72 um), tapless like the kit's cells. MS and MP sit in the n-well, MD and the two fingers of MN below it. The SN diffusion of MS is L-shaped: the full 0.42 um channel height runs 1.07 um to the right of the gate, and a lower part steps down to 1.51 um. The shape is the one ``cells/optical_sensor/layout.py`` draws from ``sizes.toml``. Magic extracts it as MS's SN terminal with 1.00 um2 and 4.09 um (``signoff extract signoff/optical_sensor.toml optical_sensor``), and those values are in the schematic. The n-well overhangs the boundary by 0.19 um on each side, so the cell measures 5.44 um over every drawn layer. EN_B and ALARM_B are li1 pins on track crossings, and SN is labelled on li1 in the top cell.
 
 .. figure:: figures/optical_sensor.png
    :width: 70%
@@ -126,7 +126,7 @@ The rows of ``signoff/optical_sensor.limits.toml`` hold at every process corner,
 
 .. include:: optical_sensor_rows.rst
 
-The recovery stretch row (0.1 to 20 us) is met at tt, 27 C (3.03 us) and ss, 125 C (0.244 us) only. At ff, -40 C it is 96.7 us, at sf, -40 C the alarm had not cleared at the 1 ms ceiling, and at fs, 125 C it is 0.0973 us. MS carries too little current to clear the alarm quickly at the cold corners, and a stronger MS would fail row 1 at fs, 125 C. A user that needs the alarm cleared sooner resets the sensor with EN_B.
+In that run the recovery stretch row (0.1 to 20 us) is met at tt, 27 C (3.03 us) and ss, 125 C (0.244 us) only. At ff, -40 C it is 96.7 us, at sf, -40 C the alarm had not cleared at the 1 ms ceiling, and at fs, 125 C it is 0.0973 us. MS carries too little current to clear the alarm quickly at the cold corners, and a stronger MS would fail row 1 at fs, 125 C. A user that needs the alarm cleared sooner resets the sensor with EN_B.
 
 Benches and characterisation
 ============================

@@ -5,12 +5,13 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 from laygo2.object.physical import Pin, Text
 
 from taclight.primitives.cell import Cell, region
+from taclight.primitives.command import SizeError
+from taclight.primitives.command import read_sizes as read_tables
 from taclight.tech import grids
 from taclight.tech import rules as r
 from taclight.tech import templates as t
@@ -45,10 +46,6 @@ RAIL_MET1    = 240
 PLICON_SPACE_PSDM = r.PLICON_SPACE_PDIFF - r.IMPLANT_ENCLOSE_DIFF
 
 
-class SizeError(ValueError):
-    pass
-
-
 def whole(value, what, least=1):
     """value as int, or ValueError when it is no whole number of at least least."""
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
@@ -58,18 +55,10 @@ def whole(value, what, least=1):
 
 def read_sizes(path):
     """Device sizes from a TOML file, checked for every device and key."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"{path}: size file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path}: not valid TOML ({error})") from None
+    data = read_tables(path, DEVICES)
     sizes = {}
     for device, keys in DEVICES.items():
-        entry = data.get(device)
-        if not isinstance(entry, dict):
-            raise SizeError(f"{path}: no [{device}] table")
+        entry = data[device]
         extra = sorted(set(entry) - set(keys))
         if extra:
             raise SizeError(f"{path}: [{device}] has unknown key(s) {', '.join(extra)}")
@@ -79,13 +68,8 @@ def read_sizes(path):
                 sizes[device]["fingers"] = whole(entry["fingers"], f"{device}.fingers")
             if "source_area" in keys:
                 sizes[device]["source_area"] = whole(entry["source_area"], f"{device}.source_area (nm2)")
-        except KeyError as error:
-            raise SizeError(f"{path}: [{device}] has no {error.args[0]}") from None
         except (TypeError, ValueError) as error:
             raise SizeError(f"{path}: [{device}] {error}") from None
-    extra = sorted(set(data) - set(DEVICES))
-    if extra:
-        raise SizeError(f"{path}: unknown device(s) {', '.join(extra)}")
     return sizes
 
 
