@@ -169,8 +169,8 @@ def test_a_point_file_holds_one_row(tmp_path):
 # -----------------------------------------------------------------------------
 
 # A made-up run: a flat spectrum S0 from 1 Hz to 2 GHz, and a static
-# transient that is trnoise's own waveform, independent samples of variance
-# 1e-8 V^2 every 100 ps joined by straight lines. Sampled at every phase, its
+# transient of independent samples of variance 1e-8 V^2 every 100 ps
+# joined by straight lines. Sampled at every phase, its
 # increments over 2 ns have variance 2 (2/3) 1e-8 V^2.
 SAMPLE_TIME = 100e-12
 LAG = 2e-9

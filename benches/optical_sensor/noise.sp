@@ -13,6 +13,7 @@
 .param   tarm     = 10n
 .param   cload    = 5f
 .options gmin     = 1e-15
+.options seed     = 1
 
 * Supplies and bulk
 Vpwr     VPWR     0        {vdd}
@@ -34,16 +35,18 @@ Ihold    xdut.SN  0        dc 0     ac 0
 Iunit    ALARM_B  VPWR     dc 0     ac 0
 
 * Transient noise sources, sized in the control section
-* MS's share is the thermal noise of its drain resistance, which reaches SN
-* through the drain junction and is flat at SN up to 10 GHz, so no white
-* current across MS can stand for it. It enters as a trnoise voltage
-* (Ims into 1 Ohm) on a 1 fF capacitor whose far end follows SN through
-* Ems, which leaves SN unloaded in .op, .ac and .noise. All three sources
-* are currents: with a trnoise voltage source among current ones, ngspice
-* took 30 steps a sample instead of 4 once EN_B had fallen.
-Imd      xdut.SN  VGND     dc 0     trnoise(0 0 0 0)
-Imp      ALARM_B  VPWR     dc 0     trnoise(0 0 0 0)
-Ims      0        msn      dc 0     trnoise(0 0 0 0)
+* These are trrandom Gaussian sources, not trnoise: ngspice 45 seeds
+* trnoise from its process id, so no seed repeats a trnoise run, while
+* trrandom draws from the seed above. MS's share is the thermal noise of its
+* drain resistance, which reaches SN through the drain junction and is flat
+* at SN up to 10 GHz, so no white current across MS can stand for it. It
+* enters as a voltage (Ims into 1 Ohm) on a 1 fF capacitor whose far end
+* follows SN through Ems, which leaves SN unloaded in .op, .ac and .noise.
+* All three sources are currents: with a noise voltage source among current
+* ones, ngspice took 30 steps a sample instead of 4 once EN_B had fallen.
+Imd      xdut.SN  VGND     dc 0     trrandom(2 1n 0 0 0)
+Imp      ALARM_B  VPWR     dc 0     trrandom(2 1n 0 0 0)
+Ims      0        msn      dc 0     trrandom(2 1n 0 0 0)
 Rms      msn      0        1        noisy=0
 Ems      mfar     msn      xdut.SN  0        1
 Cms      mfar     xdut.SN  1f
@@ -58,25 +61,25 @@ Xdut     EN_B     ALARM_B  VPWR     VGND     VPB      VNB      optical_sensor
 set num_threads = 1
 
 * Times
-* nt is the largest sample time, in 10 ps steps, that keeps the calibration
-* well inside its limits on both netlists: at tt it reads 0.90 at 40 ps,
-* 0.84 at 50 ps (0.81 on the schematic) and 0.76 at 70 ps. Most of the
-* short-lag noise is white up to the 10 GHz end of the sweep, and a trnoise
-* source carries it only up to about 1 / (3 nt). The dark run keeps each
-* source's density at a 2 ns sample time, because at 40 ps its 10 us would
-* take 40 s a run; the alarm hangs on SN's drift, not on its GHz floor.
+* nt is the largest sample time, in 20 ps steps, that keeps the calibration
+* 10 % inside its lower limit on both netlists: at tt it reads 1.00 at
+* 40 ps, 0.90 at 60 ps (0.89 on the schematic) and 0.83 at 80 ps (0.81).
+* Most of the short-lag noise is white up to the 10 GHz end of the sweep, and
+* a sample-and-hold source carries a flat density only well below 1 / nt.
+* The dark run keeps each source's density at a 2 ns sample time, because at
+* 40 ps its 10 us would take 40 s a run; the alarm hangs on SN's drift, not
+* on its GHz floor.
 let tarm    = 10e-9
 let tread   = tarm + 100p + 10e-6
 let period  = 10e-6
 let lag     = 2e-9
-let nt      = 40e-12
+let nt      = 60e-12
 let nt_dark = 2e-9
 let tstatic = 0.5e-6
 
 * Seeds
-* ngspice 45 fills trnoise's Gaussian pool from its process id at start-up,
-* before .options seed or setseed can act, so no seed fixes these sources
-* and every run draws afresh. The post script prints the spread.
+* Every trrandom source draws from seed 1 (.options above), so a run repeats
+* exactly. The post script prints the statistical spread of the ratio.
 
 * Dark transient from reset, noise sources off
 tran 1n $&tread 0 100n
@@ -192,9 +195,9 @@ alter iunit ac = 0
 let na_md = sqrt(s_md / (2 * nt))
 let na_ms = sqrt(s_ms / (2 * nt))
 let na_mp = sqrt(s_mp / (2 * nt))
-alter @imd[trnoise] = [ $&na_md $&nt 0 0 ]
-alter @ims[trnoise] = [ $&na_ms $&nt 0 0 ]
-alter @imp[trnoise] = [ $&na_mp $&nt 0 0 ]
+alter @imd[trrandom] = [ 2 $&nt 0 $&na_md 0 ]
+alter @ims[trrandom] = [ 2 $&nt 0 $&na_ms 0 ]
+alter @imp[trrandom] = [ 2 $&nt 0 $&na_mp 0 ]
 save xdut.SN
 tran $&nt $&tstatic 0 $&nt
 wrdata noise_static.txt v(xdut.SN)
@@ -206,9 +209,9 @@ destroy $run
 let na_md = sqrt(s_md / (2 * nt_dark))
 let na_ms = sqrt(s_ms / (2 * nt_dark))
 let na_mp = sqrt(s_mp / (2 * nt_dark))
-alter @imd[trnoise] = [ $&na_md $&nt_dark 0 0 ]
-alter @ims[trnoise] = [ $&na_ms $&nt_dark 0 0 ]
-alter @imp[trnoise] = [ $&na_mp $&nt_dark 0 0 ]
+alter @imd[trrandom] = [ 2 $&nt_dark 0 $&na_md 0 ]
+alter @ims[trrandom] = [ 2 $&nt_dark 0 $&na_ms 0 ]
+alter @imp[trrandom] = [ 2 $&nt_dark 0 $&na_mp 0 ]
 alter @ven[pulse] = [ $&vdd 0 $&tarm 100p 100p 1 2 ]
 alter ihold dc = 0
 save ALARM_B VPWR

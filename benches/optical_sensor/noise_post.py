@@ -19,8 +19,7 @@ from taclight.noise import (NoiseError, increment_spread, increment_variance, re
                             read_row, weighted_integral)
 
 # Each grid step is a tenth of the sample time, so that increments sample
-# every phase of the trnoise interpolation, whose variance is highest at the
-# sample instants.
+# every phase of the sources' sample-and-hold steps.
 STEPS_PER_SAMPLE = 10
 SPECTRUM_POINTS = 100
 STATIC_POINTS = 1000
