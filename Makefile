@@ -29,7 +29,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures sizing characterise datasheet test pytest own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise flipflop-table datasheet test pytest own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -99,6 +99,10 @@ sizing: $(VENV)/ready
 characterise: $(VENV)/ready build/extracted/optical_sensor.spice
 	$(PYTHON) benches/optical_sensor/characterise.py
 
+# flip currents of dfxtp_1 at every corner, and of every pair at tt
+flipflop-table: $(VENV)/ready build/extracted/optical_sensor.spice build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+	$(PYTHON) benches/optical_sensor/flipflop_table.py
+
 # specification table of the datasheet, from the last signoff run
 datasheet: $(VENV)/ready
 	$(PYTHON) -m taclight.datasheet signoff/optical_sensor.toml doc/optical_sensor_rows.rst
@@ -115,7 +119,8 @@ test:
 	    echo "== make $$target: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
-pytest: $(VENV)/ready build/extracted/photodiode.spice build/extracted/optical_sensor.spice
+pytest: $(VENV)/ready build/extracted/photodiode.spice build/extracted/optical_sensor.spice \
+        build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 	$(PYTHON) -m pytest -q tests
 
 own-checks: size-check guard-check diode-check junction-check hand-check
@@ -140,6 +145,10 @@ build/extracted/photodiode.spice: build/gds/photodiode.gds cells/photodiode/phot
 build/extracted/optical_sensor.spice: build/gds/optical_sensor.gds cells/optical_sensor/optical_sensor.spice
 	$(SIGNOFF) extract signoff/optical_sensor.toml optical_sensor
 
+# the kit's flip-flop with its junction areas, for own runs of the flip-flop bench
+build/extracted/sky130_fd_sc_hd__dfxtp_1.spice:
+	$(SIGNOFF) extract signoff/optical_sensor.toml sky130_fd_sc_hd__dfxtp_1
+
 # stands in for the perimeter half of the photodiode's LVS, which signoff does not compare
 diode-check: build/extracted/photodiode.spice
 	$(PYTHON) -m taclight.checks.diode_perimeter cells/photodiode/photodiode.spice $< photodiode
@@ -148,8 +157,9 @@ diode-check: build/extracted/photodiode.spice
 junction-check: build/extracted/photodiode.spice
 	$(PYTHON) -m taclight.checks.junction_cap
 
-# 10 ns threshold and sense capacitance of doc/optical_sensor_characterisation.csv against hand calculations
-hand-check: build/extracted/optical_sensor.spice
+# 10 ns threshold, sense capacitance and least flip current of the characterisation tables against
+# hand calculations and second simulations
+hand-check: build/extracted/optical_sensor.spice build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 	$(PYTHON) -m taclight.hand_checks
 
 signoff:

@@ -31,7 +31,10 @@ class BenchError(Exception):
 # -----------------------------------------------------------------------------
 
 def compose(deck, netlist, process, temp, vdd, pdk_root=None):
-    """Deck text for one corner: the kit's corner, temperature, supply and cell."""
+    """Deck text for one corner: the kit's corner, temperature, supply and cells.
+
+    netlist is one path or a list of paths, included in that order.
+    """
     if process not in PROCESSES:
         raise BenchError(f"unknown process corner '{process}' (one of {', '.join(PROCESSES)})")
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
@@ -40,9 +43,12 @@ def compose(deck, netlist, process, temp, vdd, pdk_root=None):
     library = Path(pdk_root) / COMBINED_LIB
     if not library.is_file():
         raise BenchError(f"{library}: the combined model library is missing")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"{netlist}: netlist not found")
+    netlists = [Path(path) for path in (netlist if isinstance(netlist, (list, tuple)) else [netlist])]
+    if not netlists:
+        raise BenchError("no netlist to include")
+    for path in netlists:
+        if not path.is_file():
+            raise BenchError(f"{path}: netlist not found")
     lines = deck.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("a deck starts with its title line")
@@ -56,8 +62,8 @@ def compose(deck, netlist, process, temp, vdd, pdk_root=None):
     body = VDD_PARAM.sub(f".param vdd = {vdd}", body)
     header = [lines[0],
               f".lib {library} {process}",
-              f".temp {temp}",
-              f".include {netlist.resolve()}"]
+              f".temp {temp}"]
+    header += [f".include {path.resolve()}" for path in netlists]
     return "\n".join(header) + "\n" + body + "\n"
 
 

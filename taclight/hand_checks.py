@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = 0.30
 POINT = ("tt", 27, 1.8)
 EDGE_NS = 0.1
+WEAKEST = "in_a_891_413 CLK 0 Q 1"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -78,12 +79,12 @@ def agree(measured, expected, what, tolerance=TOLERANCE):
     return ratio
 
 
-def point(table, process, temp, vdd, path="table"):
-    """The row of one corner, temperature and supply."""
+def point(table, process, temp, vdd, path="table", text=("process",)):
+    """The row of one corner, temperature and supply; columns named in text stay strings."""
     for row in table:
         try:
             if row["process"] == process and float(row["temp"]) == temp and float(row["vdd"]) == vdd:
-                return {key: float(value) for key, value in row.items() if key != "process"}
+                return {key: value if key in text else float(value) for key, value in row.items()}
         except (KeyError, TypeError, ValueError):
             raise HandCheckError(f"{path}: garbled row {row}") from None
     raise HandCheckError(f"{path}: no row for {process}, {temp} C, {vdd} V")
@@ -93,10 +94,24 @@ def point(table, process, temp, vdd, path="table"):
 # Command line
 # -----------------------------------------------------------------------------
 
+def hold_ratio(flip_ua, saturation_ua):
+    """Flip current over one hold device's saturation current, below 1 for a stack of two."""
+    if saturation_ua <= 0:
+        raise HandCheckError(f"saturation current {saturation_ua} uA is not positive")
+    ratio = flip_ua / saturation_ua
+    if ratio >= 1:
+        raise HandCheckError(f"flip current {flip_ua:.4g} uA is not below the {saturation_ua:.4g} uA "
+                             "that one hold device carries, though two of them hold the node in series")
+    return ratio
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare sensor figures with hand calculations.")
     parser.add_argument("--table", default=ROOT / "doc" / "optical_sensor_characterisation.csv", type=Path)
+    parser.add_argument("--flipflop-table", default=ROOT / "doc" / "optical_sensor_flipflop.csv", type=Path)
     parser.add_argument("--extracted", default=ROOT / "build" / "extracted" / "optical_sensor.spice", type=Path)
+    parser.add_argument("--flipflop", default=ROOT / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice",
+                        type=Path)
     parser.add_argument("--schematic", default=ROOT / "cells" / "optical_sensor" / "optical_sensor.spice", type=Path)
     parser.add_argument("--out", default=ROOT / "build" / "hand_checks", type=Path)
     args = parser.parse_args(argv)
@@ -120,6 +135,24 @@ def main(argv=None):
         print(f"sense capacitance at {corner}: {figures['sense_capacitance_ff']:.4g} fF simulated, "
               f"{wiring + devices:.4g} fF from extracted wiring ({wiring:.4g} fF) and the schematic's "
               f"devices at SN = -0.1 V ({devices:.4g} fF), ratio {ratio:.3f}")
+
+        # least flip current against the slave node's hold devices
+        flips = point(bench.read_table(args.flipflop_table), *POINT, path=args.flipflop_table,
+                      text=("process", "pair_100ns", "pair_10ns"))
+        if flips["pair_100ns"] != WEAKEST:
+            raise HandCheckError(f"the weakest pair at {corner} is {flips['pair_100ns']}, not {WEAKEST}, "
+                                 "whose hold devices this check simulates")
+        decks = ROOT / "benches" / "optical_sensor"
+        hold = bench.run(bench.compose((decks / "slave_hold.sp").read_text(), args.flipflop, *POINT),
+                         args.out / "slave_hold", ["hold_high_ua"])["hold_high_ua"]
+        ratio = agree(flips["flip_100ns_ua"], hold, "100 ns flip current")
+        print(f"100 ns flip current of {WEAKEST} at {corner}: {flips['flip_100ns_ua']:.4g} uA from transients, "
+              f"{hold:.4g} uA at the peak of the node's static hold current (slave_hold.sp), ratio {ratio:.3f}")
+        saturation = bench.run(bench.compose((decks / "hold_device.sp").read_text(), args.flipflop, *POINT),
+                               args.out / "hold_device", ["hold_saturation_ua"])["hold_saturation_ua"]
+        ratio = hold_ratio(flips["flip_100ns_ua"], saturation)
+        print(f"the same against one hold device (pfet_01v8_hvt 0.42/0.15 um, hold_device.sp): "
+              f"{saturation:.4g} uA saturation current, ratio {ratio:.3f}")
     except (HandCheckError, bench.BenchError) as error:
         print(f"hand_checks: error: {error}", file=sys.stderr)
         return 1

@@ -46,9 +46,23 @@ def test_compose_fails_without_the_kit_library(deck, root, tmp_path):
                       pdk_root=tmp_path)
 
 
-def test_compose_fails_on_a_missing_netlist(deck, tmp_path):
+def test_compose_includes_several_netlists_in_order(deck, root, cases):
+    first, second = root / "cells" / "optical_sensor" / "optical_sensor.spice", cases / "dfxtp_ideal.spice"
+    lines = bench.compose(deck, [first, second], "tt", 27, 1.8).splitlines()
+    assert lines[3:5] == [f".include {first.resolve()}", f".include {second.resolve()}"]
+
+
+def test_compose_fails_without_a_netlist(deck):
+    with pytest.raises(bench.BenchError, match="no netlist"):
+        bench.compose(deck, [], "tt", 27, 1.8)
+
+
+def test_compose_fails_on_a_missing_netlist(deck, root, tmp_path):
     with pytest.raises(bench.BenchError, match="netlist not found"):
         bench.compose(deck, tmp_path / "none.spice", "tt", 27, 1.8)
+    with pytest.raises(bench.BenchError, match="none.spice: netlist not found"):
+        bench.compose(deck, [root / "cells" / "optical_sensor" / "optical_sensor.spice", tmp_path / "none.spice"],
+                      "tt", 27, 1.8)
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -68,3 +68,45 @@ def test_node_capacitance_bench_reads_an_ideal_node(root, tmp_path):
     deck = (root / "benches" / "optical_sensor" / "capacitance.sp").read_text()
     text = bench.compose(deck, root / "tests" / "cases" / "sensor_ideal_slow.spice", "tt", 27, 1.8)
     assert bench.run(text, tmp_path, ["node_capacitance_ff"])["node_capacitance_ff"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_text_columns_stay_strings_and_numbers_are_read():
+    table = [{"process": "tt", "temp": "27", "vdd": "1.8", "flip_100ns_ua": "22.87",
+              "pair_100ns": "in_a_891_413 CLK 0 Q 1"}]
+    row = hc.point(table, "tt", 27, 1.8, text=("process", "pair_100ns"))
+    assert row["pair_100ns"] == "in_a_891_413 CLK 0 Q 1" and row["flip_100ns_ua"] == 22.87
+    with pytest.raises(hc.HandCheckError, match="garbled"):
+        hc.point(table, "tt", 27, 1.8)
+
+
+@pytest.mark.parametrize("flip", [10.0, 54.9])
+def test_a_flip_current_under_one_hold_device_passes(flip):
+    assert hc.hold_ratio(flip, 55.0) == pytest.approx(flip / 55.0)
+
+
+@pytest.mark.parametrize("flip, saturation", [(55.0, 55.0), (55.1, 55.0), (110.0, 55.0), (20.0, 0.0)])
+def test_a_flip_current_at_or_over_one_hold_device_fails(flip, saturation):
+    with pytest.raises(hc.HandCheckError):
+        hc.hold_ratio(flip, saturation)
+
+
+def test_slave_hold_bench_reads_the_ideal_latch(root, tmp_path):
+    from taclight import bench
+
+    # tests/cases/dfxtp_ideal.spice: 10 kOhm to the rail on the node's side
+    # of 0.9 V, so either peak is 0.9 V / 10 kOhm less the keeper's slope
+    deck = (root / "benches" / "optical_sensor" / "slave_hold.sp").read_text()
+    text = bench.compose(deck, root / "tests" / "cases" / "dfxtp_ideal.spice", "tt", 27, 1.8)
+    figures = bench.run(text, tmp_path, ["hold_high_ua", "hold_low_ua"])
+    for name in ("hold_high_ua", "hold_low_ua"):
+        assert 0.97 * 90 <= figures[name] <= 90.0
+
+
+def test_slave_hold_bench_fails_when_q_does_not_follow_the_node(root, tmp_path):
+    from taclight import bench
+
+    deck = (root / "benches" / "optical_sensor" / "slave_hold.sp").read_text()
+    text = bench.compose(deck, root / "tests" / "cases" / "dfxtp_ideal_blind.spice", "tt", 27, 1.8)
+    with pytest.raises(bench.BenchError):
+        bench.run(text, tmp_path, ["hold_high_ua"])
+    assert "error: Q stayed high" in (tmp_path / "run.log").read_text()
