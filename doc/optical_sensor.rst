@@ -146,7 +146,7 @@ The benches are ngspice decks under ``benches/optical_sensor/``. Each instantiat
    * - ``recovery.sp``
      - ALARM_B low time after a 0.5 uA, 100 ns pulse with EN_B held low, and the tail from the end of the light to ALARM_B rising. A 2 us run with 100 ps steps serves the hot corners, and a 1 ms run with 1 us steps the others. A cell not recovered at 1 ms prints 1000 us with a note.
    * - ``capacitance.sp``
-     - small-signal capacitance of SN at 100 MHz, with SN held at -0.1 V through an inductor, for the hand check of section 7
+     - small-signal capacitance of SN at 100 MHz, with SN held at -0.1 V through an inductor, for the hand check of section 9
 
 ``make characterise`` runs the pulse, dark and recovery decks on the extracted cell at every process corner, temperature and supply (135 ngspice runs, 13 CPU minutes, kit corners without the res and cap corners) and writes ``doc/optical_sensor_characterisation.csv``. Its figures of rows 1, 2 and 4 agree with those of the signoff run within 0.3 % at all 45 points, although the signoff run adds the res and cap corners to ss and ff. The recovery figures over temperature are summarised below.
 
@@ -179,7 +179,47 @@ The benches are ngspice decks under ``benches/optical_sensor/``. Each instantiat
      - 0.14 to 0.22
      - 0.097 to 0.103
 
-Each range runs over 1.62, 1.8 and 1.98 V, the widest alarm at 1.62 V. The shortest tail is 6.54 ns, at fs, 125 C, 1.98 V, which is the default tail of the Verilog model (section 8). The other extremes of the characterisation are a 10 ns threshold of 0.258 to 0.460 uA, a 100 ns threshold of 0.026 to 0.091 uA, a 5 ns threshold of 0.507 to 0.906 uA, a sense capacitance of 3.31 to 3.56 fF, a dark margin of 603 to 1070 mV, SN at 10 us of -110 to 29 mV, and an armed dark supply current of 6.6e-6 to 0.44 nA (sf, 125 C, 1.98 V).
+Each range runs over 1.62, 1.8 and 1.98 V, the widest alarm at 1.62 V. The shortest tail is 6.54 ns, at fs, 125 C, 1.98 V, which is the default tail of the Verilog model (section 10). The other extremes of the characterisation are a 10 ns threshold of 0.258 to 0.460 uA, a 100 ns threshold of 0.026 to 0.091 uA, a 5 ns threshold of 0.507 to 0.906 uA, a sense capacitance of 3.31 to 3.56 fF, a dark margin of 603 to 1070 mV, SN at 10 us of -110 to 29 mV, and an armed dark supply current of 6.6e-6 to 0.44 nA (sf, 125 C, 1.98 V).
+
+Flip-flop margin
+================
+
+Rows 3 (flip_ratio at 100 ns and flip_ratio_10ns at 10 ns) require that the least junction current that flips sky130_fd_sc_hd__dfxtp_1 is at least twice the sensor's alarm threshold at the same pulse width. ``benches/optical_sensor/flipflop.sp`` holds the sensor and the flip-flop in one deck. signoff supplies the flip-flop extracted from the kit's layout, with the junction areas that the kit's SPICE netlist lacks, and own runs use the same netlist from ``signoff extract`` (``build/extracted/sky130_fd_sc_hd__dfxtp_1.spice``).
+
+The deck places a current source on every source and drain net of the flip-flop for each diffusion type on it, 20 in all on 12 nets. An n+ junction sinks its node to VNB and a p+ junction sources VPB into its node. The bench runs as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Step
+     - Method
+   * - held states
+     - CLK 0 and 1 with Q 0 and 1, D equal to Q. CLK rises at 2 ns so that Q takes D, and falls again at 6 ns for the CLK 0 states. A state whose Q differs from D at 20 ns fails the run.
+   * - pairs
+     - A junction and state pair is searched only if its current pushes the node towards the other rail, from the node's level at 19.9 ns: n+ above VDD/2, p+ below. At tt, 27 C, 1.8 V that leaves 36 of the 80 pairs.
+   * - flip
+     - The current is a pulse of 100 or 10 ns with 100 ps edges from 20 ns. Q on the other side of VDD/2 30 ns after the pulse is a flip. A Q that follows the pulse and returns is not.
+   * - search
+     - The p+ drain on slave node a_891_413 with CLK 0 and Q 0 is searched first, from 1 uA to the 1 mA ceiling. Every other pair is screened at 2 % below the least flip current found so far and bisected only if it flips there. Bisection is in log steps to 2 %. No flip up to the ceiling is a recorded result.
+   * - confirmation
+     - The least flip current is run again at 2 % above (must flip) and 2 % below (must not).
+   * - thresholds
+     - The sensor's 100 and 10 ns thresholds come from the same run, with the light, search and alarm of ``pulse.sp``.
+   * - failures
+     - The run fails if no pair flips, if the p+ drain on a_891_413 with CLK 0 and Q 0 does not flip or its node is not low, if a transient stops short, if a search does not close in 40 runs, or if a confirmation fails.
+
+The flip-flop transients take steps of at most 1 ns. An own run of the deck at tt, 27 C, 1.8 V with 0.1 ns steps gave the same least flip current (22.87 uA) to four digits. ``tests/test_flipflop.py`` runs the deck on ideal stand-ins of the flip-flop (``tests/cases/dfxtp_ideal*.spice``): a latch whose flip currents follow from its 10 kOhm keeper and 10 ns time constant (90 and 141.6 uA at 100 and 10 ns, within 3 %), pairs that never flip and a node that only follows, and a latch that nothing flips, one whose slave node cannot flip and one whose transient stops, all three of which must fail.
+
+``signoff run signoff/optical_sensor.toml`` meets both rows at every corner, temperature and supply. The least flip_ratio is 342.6 and the least flip_ratio_10ns 34.28, both at ss, -40 C, 1.62 V. The flip-flop needs the same current at 10 ns as at 100 ns within the 2 % of the search, because its latches regenerate in well under a nanosecond, while the sensor needs about ten times more at 10 ns, so flip_ratio_10ns binds.
+
+The weakest pair at every corner, temperature and supply is the n+ drain on slave node a_891_413 with CLK 0 and Q 1. The node is then held high only by the two series pfet_01v8_hvt of the slave's feedback (X17 and X12, 0.42/0.15 um), whose upper gate is the slave inverter's output, so the loop gives way before the pair reaches its saturation current (section 9). The table below is ``doc/optical_sensor_flipflop.csv``, written by ``make flipflop-table`` (own runs of the deck on the extracted cells at every process corner without the res and cap corners). Its ratios agree with those of ``signoff sim signoff/optical_sensor.toml flipflop`` within 1.6 % at all 45 points, although signoff adds the res and cap corners to ss and ff, and its least flip current runs from 9.53 uA (sf, -40 C, 1.62 V) to 37.8 uA (fs, -40 C, 1.98 V).
+
+.. include:: optical_sensor_flipflop.rst
+
+The next table gives every searched pair at tt, 27 C, 1.8 V, each bisected to its own figure (``flipflop.sp`` with every_pair = 1, from ``make flipflop-table``). 21 of the 36 pairs never flip up to 1 mA: the output Q, whose driver does not feed back, the clock nodes, since a clock glitch stores D, which equals Q, the master's nodes while the master is transparent and the slave node while the slave is transparent.
+
+.. include:: optical_sensor_flipflop_pairs.rst
 
 Hand checks
 ===========

@@ -51,3 +51,19 @@ def read_least(text):
     if missing:
         raise FlipflopError(f"no least pair at {', '.join(missing)} ns")
     return least
+
+
+def junction_name(source):
+    """'in_a_891_413' as 'n+ a_891_413'."""
+    match = re.match(r"^i([pn])_(\w+)$", source)
+    if not match:
+        raise FlipflopError(f"'{source}' is not a junction source name")
+    return f"{match.group(1)}+ {match.group(2)}"
+
+
+def pair_name(pair):
+    """'in_a_891_413 CLK 0 Q 1' as 'n+ a_891_413, CLK 0, Q 1'."""
+    match = re.match(r"^(\S+) CLK ([01]) Q ([01])$", pair)
+    if not match:
+        raise FlipflopError(f"'{pair}' is not a pair")
+    return f"{junction_name(match.group(1))}, CLK {match.group(2)}, Q {match.group(3)}"

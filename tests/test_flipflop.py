@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 import pytest
 
 from taclight import bench
-from taclight.flipflop import FlipflopError, read_least, read_pairs
+from taclight.flipflop import FlipflopError, junction_name, pair_name, read_least, read_pairs
 
 FIGURES = ("threshold_100ns_ua", "threshold_10ns_ua", "flip_100ns_ua", "flip_10ns_ua",
            "known_100ns_ua", "known_10ns_ua", "flip_ratio", "flip_ratio_10ns")
@@ -202,3 +202,13 @@ def test_pair_and_least_lines_are_read():
 def test_garbled_or_missing_pair_lines_fail(text, reader, message):
     with pytest.raises(FlipflopError, match=message):
         reader(text)
+
+
+def test_pair_names_for_the_datasheet():
+    assert junction_name("ip_q") == "p+ q"
+    assert pair_name("in_a_891_413 CLK 0 Q 1") == "n+ a_891_413, CLK 0, Q 1"
+    for bad in ("ix_q", "in_", "a_891_413"):
+        with pytest.raises(FlipflopError):
+            junction_name(bad)
+    with pytest.raises(FlipflopError):
+        pair_name("in_a_891_413 CLK 0")
