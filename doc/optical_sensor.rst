@@ -224,7 +224,7 @@ The next table gives every searched pair at tt, 27 C, 1.8 V, each bisected to it
 Hand checks
 ===========
 
-Two figures are compared with hand calculations at tt, 27 C, 1.8 V by ``make hand-check`` (``python -m taclight.hand_checks``), which fails outside 30 %.
+Three figures are compared with hand calculations or a second simulation at tt, 27 C, 1.8 V by ``make hand-check`` (``python -m taclight.hand_checks``), which fails outside 30 %.
 
 .. list-table::
    :header-rows: 1
@@ -242,8 +242,14 @@ Two figures are compared with hand calculations at tt, 27 C, 1.8 V by ``make han
      - 3.429 fF
      - 3.437 fF, the extracted wiring on SN (0.900 fF) and the devices of the schematic at SN = -0.1 V from ``capacitance.sp`` (2.537 fF)
      - 0.998
+   * - 100 ns flip current of n+ a_891_413, CLK 0, Q 1 (``doc/optical_sensor_flipflop.csv``)
+     - 22.87 uA
+     - 22.76 uA, the peak of the current that the flip-flop drives into a_891_413 while a DC sweep forces the node down from 1.8 V with CLK 0 (``slave_hold.sp``)
+     - 1.005
 
-The threshold is 11 % above the charge alone because MS carries part of the photocurrent. The 10.1 ns counts the charge of the two 100 ps edges. The decks themselves are tested on ideal stand-ins with known answers in ``tests/test_bench.py``: a capacitor with a resistor and an inverter that trips at 0.8 V, for the thresholds (within the 2 % of the search), the ceiling, the sense capacitance, the recovery width and tail, and the trip point.
+The threshold is 11 % above the charge alone because MS carries part of the photocurrent. The 10.1 ns counts the charge of the two 100 ps edges.
+
+The flip current is also set against the saturation current of one device that holds the node, pfet_01v8_hvt of 0.42/0.15 um alone at abs(Vgs) = abs(Vds) = 1.8 V (``hold_device.sp``, 55.54 uA). The ratio is 0.412. Two such devices hold the node in series, which alone gives a little over half of one device's current, and as the node falls the slave inverter lifts the gate of the upper device, so the loop gives way before the pair carries its full current. The check fails if the flip current reaches one device's saturation current. The same sweep gives 94.18 uA for the peak that lifts the node with Q 0, against 94.32 uA from the transients for the p+ drain on a_891_413 with CLK 0 and Q 0 (section 7). The decks themselves are tested on ideal stand-ins with known answers in ``tests/test_bench.py``: a capacitor with a resistor and an inverter that trips at 0.8 V, for the thresholds (within the 2 % of the search), the ceiling, the sense capacitance, the recovery width and tail, and the trip point.
 
 Verilog model
 =============
