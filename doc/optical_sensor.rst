@@ -249,7 +249,7 @@ Three figures are compared with hand calculations or a second simulation at tt, 
 
 The threshold is 11 % above the charge alone because MS carries part of the photocurrent. The 10.1 ns counts the charge of the two 100 ps edges.
 
-The flip current is also set against the saturation current of one device that holds the node, pfet_01v8_hvt of 0.42/0.15 um alone at abs(Vgs) = abs(Vds) = 1.8 V (``hold_device.sp``, 55.54 uA). The ratio is 0.412. Two such devices hold the node in series, which alone gives a little over half of one device's current, and as the node falls the slave inverter lifts the gate of the upper device, so the loop gives way before the pair carries its full current. The check fails if the flip current reaches one device's saturation current. The same sweep gives 94.18 uA for the peak that lifts the node with Q 0, against 94.32 uA from the transients for the p+ drain on a_891_413 with CLK 0 and Q 0 (section 7). The decks themselves are tested on ideal stand-ins with known answers in ``tests/test_bench.py``: a capacitor with a resistor and an inverter that trips at 0.8 V, for the thresholds (within the 2 % of the search), the ceiling, the sense capacitance, the recovery width and tail, and the trip point.
+The flip current is also set against the saturation current of one device that holds the node, pfet_01v8_hvt of 0.42/0.15 um alone at abs(Vgs) = abs(Vds) = 1.8 V (``hold_device.sp``, 55.54 uA). The ratio is 0.412. Two such devices hold the node in series, which carry less than one alone, and as the node falls the slave inverter lifts the gate of the upper device, so the loop gives way before the pair carries its full current. The check fails if the flip current reaches one device's saturation current. The same sweep gives 94.18 uA for the peak that lifts the node with Q 0, against 94.32 uA from the transients for the p+ drain on a_891_413 with CLK 0 and Q 0 (section 7). The decks themselves are tested on ideal stand-ins with known answers in ``tests/test_bench.py``: a capacitor with a resistor and an inverter that trips at 0.8 V, for the thresholds (within the 2 % of the search), the ceiling, the sense capacitance, the recovery width and tail, and the trip point.
 
 Verilog model
 =============
