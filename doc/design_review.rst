@@ -38,7 +38,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - Row 3 at every corner. About half of the 80 junction and state pairs of dfxtp_1 can never change Q. A 1 to 20 uA pulse on slave node a_891_413 with Q = 0 left Q at 4.7 nV.
      - Every search has a ceiling (1 mA a junction for the flip-flop, 10 times the spot's flip strength for the alarm), and no flip below it is a recorded result. Only pairs that push the node towards the other rail are searched. A run fails if no pair flips, if the p+ junction on a_891_413 with Q = 0 does not flip, or if a simulation errors.
-     - Tests of a pair that never flips, a pair that must flip and a run in which nothing flips, which must fail (not built yet)
+     - ``benches/optical_sensor/flipflop.sp`` searches every pair that pushes its node towards the other rail up to 1 mA and prints no flip below it as a result. ``tests/test_flipflop.py`` runs it on ideal stand-ins: pairs that never flip, a pair that must flip and does, and three runs that must fail (nothing flips, the slave pair does not flip, a transient stops). At tt, 27 C, 1.8 V, 21 of the 36 searched pairs of the real flip-flop never flip (doc/optical_sensor.rst section 7).
    * - D3
      - The dark state is set by the gmin of ngspice, not by the devices.
      - S
@@ -159,6 +159,18 @@ The findings are listed below with the case that fails, the fix and the test or 
      - fs is slow NMOS and fast PMOS in this kit, so a bench that took the truth from the names would fail or pass with the classes swapped.
      - Not built yet for the monitor. The sensor's benches take no strength from a corner's name. They run every corner, and the sizing study records fs as the corner of the lowest 100 ns margin from measurement.
      - a unit test of the saturation currents at each corner (not built yet)
+   * - D23
+     - The .dc search of flip currents fails at the cold corners.
+     - S
+     - dfxtp_1 at ff, 1.98 V and sf, 1.62 V, both at -40 C. Newton fails at almost every point of a .dc sweep of the junction current, and .dc reports flips that no transient confirms.
+     - Every flip current comes from transients: a screening of every pair at 2 % below the least flip found so far, bisection of the pairs that flip there, and a confirmation at plus and minus 2 %. Flip is Q still changed 30 ns after the pulse.
+     - The flip-flop bench at every corner, temperature and supply in ``signoff run``. Its transient form costs 11.4 CPU seconds a run (section 4). The one .dc that remains, ``slave_hold.sp`` of the hand check, runs at tt, 27 C only.
+   * - D24
+     - The kit's flip-flop netlist has no junctions.
+     - M
+     - The kit's SPICE netlist of dfxtp_1 gives no drain areas, so no junction diode or capacitance, and a struck node is driven past the rail.
+     - The benches use the flip-flop that signoff extracts from the kit's layout, with areas and the same net names. signoff supplies it to the flip-flop bench, and ``make pytest``, ``make hand-check`` and ``make flipflop-table`` write it to ``build/extracted/sky130_fd_sc_hd__dfxtp_1.spice`` (``signoff extract``) for own runs.
+     - ``tests/test_flipflop.py`` requires a current source on every source and drain net of that netlist for each diffusion type on it. The fault map's junction test is not built yet.
 
 Coverage status
 ===============
