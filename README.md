@@ -30,10 +30,11 @@ Its datasheet is `doc/optical_sensor.rst`. ALARM_B clears by itself after the
 light, so it must set an asynchronous latch in the protected logic.
 
 The sensor's benches are ngspice decks in `benches/optical_sensor/`: the
-pulse thresholds (`pulse.sp`), the dark margin and supply current (`dark.sp`)
-and the alarm width after a strike (`recovery.sp`), which `signoff` runs on
-the extracted cell, and `model_tb.v`, the Icarus testbench of the Verilog
-model. In a logic simulation a strike is the task call
+pulse thresholds (`pulse.sp`), the dark margin and supply current (`dark.sp`),
+the alarm width after a strike (`recovery.sp`) and the flip currents of
+sky130_fd_sc_hd__dfxtp_1 against the alarm thresholds (`flipflop.sp`), which
+`signoff` runs on the extracted cells, and `model_tb.v`, the Icarus
+testbench of the Verilog model. In a logic simulation a strike is the task call
 `dut.light(duration_ns)`.
 
 The layout primitives of `taclight.primitives` each have a test cell with
@@ -55,10 +56,11 @@ package with its dependencies from PyPI, among them laygo2 0.6.9 (pinned in
 copies the built netlists and LEF over the committed ones, and `make figures`
 renders the cell pictures of the datasheets with KLayout.
 
-Three targets rewrite committed study results and run outside CI:
+Four targets rewrite committed study results and run outside CI:
 
-    make sizing        # sensor sizing study on schematic variants (about 50 CPU minutes)
-    make characterise  # sensor benches on the extracted cell at every corner, temperature and supply
+    make sizing          # sensor sizing study on schematic variants (about 50 CPU minutes)
+    make characterise    # sensor benches on the extracted cell at every corner, temperature and supply
+    make flipflop-table  # flip currents of dfxtp_1 at every corner, and of every pair at tt (about 12 CPU minutes)
     make datasheet     # specification table of doc/optical_sensor.rst from the last signoff run
 
 ## Tools
@@ -89,7 +91,7 @@ the locked specification and are never edited here.
 | taclight/export | laygo2 design to klayout.db and GDS, Magic script for LEF |
 | taclight/primitives | device row, matched pair, current mirror, tap row, guard ring, photodiode |
 | taclight/checks | own layout checks (cell size, guard ring, diode perimeter) |
-| taclight/bench.py, hand_checks.py, datasheet.py | own ngspice runs, hand calculations of the sensor's figures, datasheet tables |
+| taclight/bench.py, hand_checks.py, datasheet.py, flipflop.py | own ngspice runs, hand calculations of the sensor's figures, datasheet tables, the flip-flop bench's pair lines |
 | cells/NAME | schematic, netlist, layout generator and sizes; the sensor's symbol, LEF and Verilog |
 | benches/NAME | ngspice decks and scripts of each block's benches |
 | signoff | sign-off configurations, locked limits, pending list |
