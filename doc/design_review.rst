@@ -44,19 +44,19 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - .op with EN_B low at tt, 27 C, 1.8 V gives SN of 0.65 to 0.89 V, ALARM_B near its trip point and 11.4 uA of supply current. gmin (1 pS) puts 1.8 pA into SN, about 1000 times the MS junction leakage at 27 C.
      - The dark and noise benches set gmin to 1e-15 S or lower and state it. For .op and .noise, SN is held at its 10 us dark value by an ideal noiseless current source, and the dark supply current is measured at that point.
-     - ``tests/test_gmin.py`` runs the dark bench on the extracted cell at gmin 1e-15 and 1e-16 S at tt 27 C 1.8 V, ss 125 C 1.62 V, ff -40 C 1.98 V, sf -40 C 1.62 V and fs 125 C 1.98 V, and requires SN at 10 us to move less than 5 mV. Every sensor deck sets gmin to 1e-15 S, and the dark supply current is taken with SN held at its 10 us value. The check of the .noise operating point is not built yet (noise bench).
+     - ``tests/test_gmin.py`` runs the dark bench on the extracted cell at gmin 1e-15 and 1e-16 S at tt 27 C 1.8 V, ss 125 C 1.62 V, ff -40 C 1.98 V, sf -40 C 1.62 V and fs 125 C 1.98 V, and requires SN at 10 us to move less than 5 mV. Every sensor deck sets gmin to 1e-15 S, and the dark supply current is taken with SN held at its 10 us value. ``noise.sp`` holds SN with an ideal current source taken from a .op at its 10 us value and fails if SN there is more than 1 mV off. The largest difference over the 45 points is 25.8 uV.
    * - D4
      - The noise calibration compares unlike quantities.
      - S
      - The static case at tt. SN behaves as a random walk within 10 us (pole between 100 Hz and 2 kHz), so the window variance and the .noise integral from 1/T differ by an rms ratio of 1.81 even with exact sources, on about 2.5 degrees of freedom.
      - The variance of SN increments at a lag d of 1 to 10 ns is compared with the integral of S_v(f) 4 sin^2(pi f d). The trnoise sources sit on the main .noise contributors. Row 5 uses the rms change of SN over one 10 us reset period.
-     - noise_calibration row, and a unit test of the increment estimator on a synthetic random walk with a known answer (not built yet)
+     - The noise_calibration row (0.899 at tt in ``signoff run``), and ``tests/test_noise.py``: the increment estimator on a random walk and on sampled white noise with known variances, and the sin^2-weighted integral on a flat band, a 1/f^2 spectrum and a single pole with closed forms. The sources are trrandom on a fixed seed, because ngspice 45 seeds trnoise from its process id (``tests/misses.md``). The calibration checks MD's source only weakly, as MD carries at most 5.7 % of the short-lag variance (doc/optical_sensor.rst section 8).
    * - D5
      - The CI budget does not close on two cores.
      - S
      - optical_sensor and monitor sign-off at the locked corners. The flip-flop bench needs about 2 h over 45 runs and the 10 us trnoise run 16 s a run. The monitor rings have 84 to 92 transistors, not 30, and cost about 160 s a run.
      - Flip currents come from a .dc sweep, confirmed by two transients at plus and minus 2% on the weakest two pairs. The trnoise step is set by the calibration row. Monitor periods come from the last three cycles, with MODE changes and the 27 C trim inside one run and vdd 1.62 and 1.98 V only. Each bench gets a measured CPU budget and CI prints the time of each step.
-     - CI's printed step times and the CPU budget table of section 4 (benches not built yet, nothing measured)
+     - CI's printed step times and the CPU budget table of section 4. The flip-flop bench takes 11.4 CPU seconds a run in transients (45 runs, 8.5 CPU minutes), not .dc (D23). The noise bench takes 4.1 CPU seconds a run with 60 ps samples in its 0.5 us calibration run and 2 ns samples in its 10 us dark run. The monitor is not built yet.
    * - D6
      - The count resolution of the monitor uses up the temperature budget.
      - S
@@ -175,9 +175,9 @@ The findings are listed below with the case that fails, the fix and the test or 
 Coverage status
 ===============
 
-The optical sensor has its schematic, layout, LEF, Verilog model, the pulse, dark and recovery benches, and its datasheet (doc/optical_sensor.rst). ``signoff run signoff/optical_sensor.toml`` passes drc, lvs, pex, lef, rebuilt and the lock, and meets alarm_100ns, alarm_10ns, dark_margin, dark_margin_mismatch and width on the extracted netlist at every corner, temperature and supply. Its run ends SIGNOFF OPEN on the rows whose benches are not written yet (flip-flop, noise, reset policy) and on the height row, whose pending reason starts with 'tool:'. The seven primitive test cells pass DRC, LVS, extraction and the three rows of ``signoff/primitives.limits.toml`` in ``signoff run signoff/primitives.toml``, and the planted fault "guard ring deleted" is caught there by the own guard-ring check (architecture section 11).
+The optical sensor has its schematic, layout, LEF, Verilog model, the pulse, dark, recovery, noise and flip-flop benches, and its datasheet (doc/optical_sensor.rst). ``signoff run signoff/optical_sensor.toml`` passes drc, lvs, pex, lef, rebuilt and the lock, and meets alarm_100ns, alarm_10ns, flip_ratio, flip_ratio_10ns, dark_margin, dark_margin_mismatch, noise_ratio, noise_calibration, dark_noisy and width on the extracted netlist at every corner, temperature and supply where the specification sets them. Its run ends SIGNOFF OPEN on the reset policy row, whose monitor is not built yet, and on the height row, whose pending reason starts with 'tool:'. The seven primitive test cells pass DRC, LVS, extraction and the three rows of ``signoff/primitives.limits.toml`` in ``signoff run signoff/primitives.toml``, and the planted fault "guard ring deleted" is caught there by the own guard-ring check (architecture section 11).
 
-Of the findings, D3 (except the .noise operating point), D10, D11, D12, D13 and D19 are covered by the tests and rows named above, and D18 was run and did not reproduce. D1, D2, D4, D6 to D9, D14 to D17 and D20 to D22 wait for the parts not built yet (laser model, fault map, flip-flop and noise benches, planted sensor faults, monitor and reset policy). The review cases of issue 7 are D13 to D17.
+Of the findings, D2 to D4, D10 to D13, D19, D23 and D24 are covered by the tests and rows named above, D5 for the sensor's benches, and D18 was run and did not reproduce. D1, D5 for the monitor, D6 to D9, D14 to D17 and D20 to D22 wait for the parts not built yet (laser model, fault map, planted sensor faults, monitor and reset policy). The review cases of issue 7 are D13 to D17.
 
 CPU budget per bench
 ====================
@@ -199,7 +199,7 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - pytest with coarse fault map
      - about 100 spots
      - 8 min
-     - 140.6 s: unit tests, the sensor decks on ideal stand-ins (36 runs), the gmin test (10 dark runs) and the model testbench; no fault map yet
+     - 202.4 s: unit tests, the sensor decks on ideal stand-ins (36 runs), the flip-flop deck on five stand-ins, the noise deck on the schematic and two stand-ins, the gmin test (10 dark runs) and the model testbench; no fault map yet
    * - signoff primitives
      - 6 cells, 45 mirror runs, 80 mismatch runs
      - 8 min
@@ -207,7 +207,7 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - signoff optical_sensor
      - 45 runs of pulse, dark, noise and flipflop, 40 mismatch runs, 5 recovery runs
      - 25 min
-     - 121.6 s: layout checks and 145 bench runs. Measured alone with ``signoff sim``, pulse took 72.8 s for 50 runs (45 points and the five corners of the stretch rows), dark 38.3 s for 90 runs (45 points, 40 mismatch samples, five corners), recovery 7.1 s for 5 runs. The noise and flip-flop benches are not built yet.
+     - 814.4 s: layout checks and 236 bench runs. Measured alone with ``signoff sim``, pulse took 72.8 s for 50 runs (45 points and the five corners of the stretch rows), dark 38.3 s for 90 runs (45 points, 40 mismatch samples, five corners), recovery 7.1 s for 5 runs, noise 187.8 s for 46 runs (45 points and tt) and flipflop 511.4 s for 45 runs. The reset policy row is not built yet.
    * - planted faults
      - 45 pulse runs and two LVS runs
      - 5 min
@@ -229,10 +229,10 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
      - 10 min
      - not measured yet
    * - own layout checks
-     - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (two ``signoff extract`` and two ngspice runs)
+     - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (three ``signoff extract`` and four ngspice runs)
      - none in the plan
-     - 11.1 s
+     - 24.7 s
 
 The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 119 s of wall time on the development machine with the present steps.
 
-Two sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs) and ``make characterise`` 12.9 CPU minutes (135 runs), both measured with ``/usr/bin/time``.
+Three sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs) and ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair), all measured with ``/usr/bin/time``.

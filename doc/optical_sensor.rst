@@ -122,7 +122,7 @@ At the study's points every variant keeps rows 2 and 4 with wide margins. Row 1 
 Specification
 =============
 
-The rows of ``signoff/optical_sensor.limits.toml`` hold at every process corner, at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V, on the netlist that ``signoff`` extracts from the layout. The table below gives the worst value of each row over those points from ``signoff run signoff/optical_sensor.toml``. The rows whose benches are not written yet (flip-flop, noise, reset policy) are not measured, and the height row is open because signoff's bounding box takes in the rails and n-well of a row cell (2.72 um boundary, checked by ``make size-check``). The stretch rows are printed and gate nothing.
+The rows of ``signoff/optical_sensor.limits.toml`` hold at every process corner, at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V, on the netlist that ``signoff`` extracts from the layout. The table below gives the worst value of each row over those points from ``signoff run signoff/optical_sensor.toml``. The reset policy row is not measured, as its monitor is not built yet, and the height row is open because signoff's bounding box takes in the rails and n-well of a row cell (2.72 um boundary, checked by ``make size-check``). The stretch rows are printed and gate nothing.
 
 .. include:: optical_sensor_rows.rst
 
@@ -220,6 +220,90 @@ The weakest pair at every corner, temperature and supply is the n+ drain on slav
 The next table gives every searched pair at tt, 27 C, 1.8 V, each bisected to its own figure (``flipflop.sp`` with every_pair = 1, from ``make flipflop-table``). 21 of the 36 pairs never flip up to 1 mA: the output Q, whose driver does not feed back, the clock nodes, since a clock glitch stores D, which equals Q, the master's nodes while the master is transparent and the slave node while the slave is transparent.
 
 .. include:: optical_sensor_flipflop_pairs.rst
+
+Noise
+=====
+
+Row 5 (noise_ratio) requires the dark margin to be at least 20 times the rms change of SN in one 10 us reset period. noise_calibration checks the transient noise sources against .noise at tt, and dark_noisy requires no alarm in a 10 us dark run with those sources. ``benches/optical_sensor/noise.sp`` measures all three and ``benches/optical_sensor/noise_post.py`` computes the figures from the files the deck writes, with the integrals of ``taclight/noise.py``. The steps are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Step
+     - Method
+   * - dark point
+     - As ``dark.sp``: SN 10 us after EN_B falls, and the trip point. With EN_B held low, a .op with SN forced to that value through 1 MOhm gives the hold current, and a second .op with an ideal noiseless current source of that value in its place must leave SN within 1 mV of it. The largest difference over the 45 points is 25.8 uV, and the hold current runs from 1.8 fA at -40 C to 25.8 pA at 125 C.
+   * - spectrum
+     - .noise of v(SN) from 1 Hz to 10 GHz at 20 points a decade, with the hold source as input. At ss, 125 C, 1.62 V the 10 us integral changes by 0.03 % at 100 points a decade.
+   * - margin ratio
+     - The dark margin over the square root of the integral of S_v(f) 4 sin^2(pi f T), T = 10 us. The density is taken as a power law between points. Where the grid resolves the weight's 100 kHz period it is integrated exactly, and above, the weight becomes its mean of 2.
+   * - sources
+     - A Gaussian current source on each of MD (SN to VGND), MP (ALARM_B to VPWR) and MS, sized from its .noise share at SN over the square of its transimpedance to SN, at the frequency where that is least (where the device is white). MS's share is the thermal noise of its drain resistance, which reaches SN through the drain junction, so it enters as a voltage on a 1 fF capacitor whose far end follows SN. MN carries 0.4 % and is left out. The placed sources carry at least 99.4 % of the calibration integral at every point.
+   * - calibration
+     - A static 0.5 us transient (EN_B low, no light, SN held by the hold source) with 60 ps source samples. The variance of SN's increments over a 2 ns lag, on a grid of 6 ps, against the integral of S_v(f) 4 sin^2(pi f d) at d = 2 ns, as an rms ratio.
+   * - dark run
+     - 10 us from reset with the same source densities at 2 ns samples, counting ALARM_B falls through VDD/2.
+
+The sources are ngspice trrandom sources on seed 1, so every run repeats exactly. The architecture names trnoise, but ngspice 45 seeds trnoise from its process id, which no deck setting overrides, so a trnoise run cannot be repeated and would make the calibration row a random draw (``tests/misses.md``). The sample time is the largest, in 20 ps steps, that keeps the calibration 10 % inside its lower limit on both netlists. At tt, 27 C, 1.8 V own runs of the deck give the ratios below (extracted cell and schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Source sample time
+     - 40 ps
+     - 60 ps
+     - 80 ps
+     - 100 ps
+     - 150 ps
+   * - extracted
+     - 1.00
+     - 0.90
+     - 0.83
+     - 0.78
+     - 0.68
+   * - schematic
+     - 1.02
+     - 0.89
+     - 0.81
+     - 0.75
+     - 0.64
+
+At 27 C and below, SN's noise in a reset period is not the random walk of its leakage but a white floor up to 1 to 10 GHz, about 0.2 mV rms. At tt, 27 C, 1.8 V MP's channel noise, coupled through the inverter's gate-drain capacitance, gives 64 % of the 10 us integral and MS's drain resistance 35 %. MD's leakage noise dominates only at 125 C on ff and sf, where it sets the least noise_ratio (96 % of the integral at sf, 125 C, 1.62 V). The calibration at a 2 ns lag therefore checks the MP and MS sources, and MD carries at most 5.7 % of its variance at any point. BSIM4 in ngspice has no junction shot noise, so the photodiode's own leakage adds nothing to the spectrum.
+
+``signoff run signoff/optical_sensor.toml`` meets the three rows. The least noise_ratio is 639.9 at sf, 125 C, 1.62 V, where the rms change over 10 us is 0.94 mV against a margin of 603 mV. The calibration ratio is 0.899 at tt, and no dark run raised an alarm. The least noise_ratio of each process corner, each at 125 C and 1.62 V, is given below from ``signoff sim signoff/optical_sensor.toml noise``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Process
+     - Least noise_ratio
+     - rms change in 10 us (mV)
+     - Calibration ratio over the 9 points
+   * - tt
+     - 3432
+     - 0.213
+     - 0.880 to 0.902
+   * - ss
+     - 3965
+     - 0.192
+     - 0.888 to 0.909
+   * - ff
+     - 1470
+     - 0.480
+     - 0.878 to 0.898
+   * - sf
+     - 640
+     - 0.942
+     - 0.891 to 0.907
+   * - fs
+     - 4393
+     - 0.194
+     - 0.869 to 0.897
+
+The calibration ratio is judged at tt only and is printed at every point. ``tests/test_noise.py`` tests the integrals against closed forms (a flat band, a 1/f^2 spectrum and a single pole), the increment estimator on a random walk and on sampled white noise with known variances, cases just either side of each limit on made-up runs, missing and garbled files, and the deck on the schematic, on a leaky stand-in that must count exactly one alarm and on a stand-in without the named devices, which must fail.
 
 Hand checks
 ===========
