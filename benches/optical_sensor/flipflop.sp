@@ -172,6 +172,8 @@ while width_index < 2
                 let pair  = pair - junction_count
                 let state = state + 1
             end
+            * Inside a list index ngspice reads a vector's name only up to
+            * its first underscore, so the index vector has none.
             let junction = pair + 1
             set source = $junctions[$&junction]
             if task gt state_count * junction_count
