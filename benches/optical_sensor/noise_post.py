@@ -2,11 +2,6 @@
 # benches/optical_sensor/noise_post.py
 # Noise figures from the files of the noise bench
 # =============================================================================
-#
-# python3 benches/optical_sensor/noise_post.py [FOLDER]
-#
-# Reads the run folder ($SIGNOFF_DIR, else FOLDER, else the current folder)
-# and prints 'name = number' lines; any missing or garbled input exits 1.
 
 import math
 import os
