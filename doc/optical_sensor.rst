@@ -197,7 +197,7 @@ The deck places a current source on every source and drain net of the flip-flop 
    * - held states
      - CLK 0 and 1 with Q 0 and 1, D equal to Q. CLK rises at 2 ns so that Q takes D, and falls again at 6 ns for the CLK 0 states. A state whose Q differs from D at 20 ns fails the run.
    * - pairs
-     - A junction and state pair is searched only if its current pushes the node towards the other rail, from the node's level at 19.9 ns: n+ above VDD/2, p+ below. At tt, 27 C, 1.8 V that leaves 36 of the 80 pairs.
+     - A junction and state pair is searched only if its current pushes the node towards the other rail, from the node's level at 19.9 ns: n+ above VDD/2, p+ below. At tt, 27 C, 1.8 V that leaves 36 of the 80 pairs (``make flipflop-table``).
    * - flip
      - The current is a pulse of 100 or 10 ns with 100 ps edges from 20 ns. Q on the other side of VDD/2 30 ns after the pulse is a flip. A Q that follows the pulse and returns is not.
    * - search
@@ -233,9 +233,9 @@ Row 5 (noise_ratio) requires the dark margin to be at least 20 times the rms cha
    * - Step
      - Method
    * - dark point
-     - As ``dark.sp``: SN 10 us after EN_B falls, and the trip point. With EN_B held low, a .op with SN forced to that value through 1 MOhm gives the hold current, and a second .op with an ideal noiseless current source of that value in its place must leave SN within 1 mV of it. The largest difference over the 45 points is 25.8 uV, and the hold current runs from 1.8 fA at -40 C to 25.8 pA at 125 C.
+     - As ``dark.sp``: SN 10 us after EN_B falls, and the trip point. With EN_B held low, a .op with SN forced to that value through 1 MOhm gives the hold current, and a second .op with an ideal noiseless current source of that value in its place must leave SN within 1 mV of it. The largest difference over the 45 points is 25.8 uV, and the hold current runs from 1.8 fA at -40 C to 25.8 pA at 125 C (``signoff sim signoff/optical_sensor.toml noise``).
    * - spectrum
-     - .noise of v(SN) from 1 Hz to 10 GHz at 20 points a decade, with the hold source as input. At ss, 125 C, 1.62 V the 10 us integral changes by 0.03 % at 100 points a decade.
+     - .noise of v(SN) from 1 Hz to 10 GHz at 20 points a decade, with the hold source as input. At ss, 125 C, 1.62 V the 10 us integral changes by 0.03 % at 100 points a decade (own runs of the deck).
    * - margin ratio
      - The dark margin over the square root of the integral of S_v(f) 4 sin^2(pi f T), T = 10 us. The density is taken as a power law between points. Where the grid resolves the weight's 100 kHz period it is integrated exactly, and above, the weight becomes its mean of 2.
    * - sources
@@ -270,7 +270,7 @@ The sources are ngspice trrandom sources on seed 1, so every run repeats exactly
      - 0.75
      - 0.64
 
-At 27 C and below, SN's noise in a reset period is not the random walk of its leakage but a white floor up to 1 to 10 GHz, about 0.2 mV rms. At tt, 27 C, 1.8 V MP's channel noise, coupled through the inverter's gate-drain capacitance, gives 64 % of the 10 us integral and MS's drain resistance 35 %. MD's leakage noise dominates only at 125 C on ff and sf, where it sets the least noise_ratio (96 % of the integral at sf, 125 C, 1.62 V). The calibration at a 2 ns lag therefore checks the MP and MS sources, and MD carries at most 5.7 % of its variance at any point. BSIM4 in ngspice has no junction shot noise, so the photodiode's own leakage adds nothing to the spectrum.
+At 27 C and below, SN's noise in a reset period is not the random walk of its leakage but a white floor up to 1 to 10 GHz, about 0.2 mV rms. The shares below are those of the .noise summary of each device in the runs of ``signoff run signoff/optical_sensor.toml``. At tt, 27 C, 1.8 V MP's channel noise, coupled through the inverter's gate-drain capacitance, gives 64 % of the 10 us integral and MS's drain resistance 35 %. MD's leakage noise dominates only at 125 C on ff and sf, where it sets the least noise_ratio (96 % of the integral at sf, 125 C, 1.62 V). The calibration at a 2 ns lag therefore checks the MP and MS sources, and MD carries at most 5.7 % of its variance at any point. BSIM4 in ngspice has no junction shot noise, so the photodiode's own leakage adds nothing to the spectrum.
 
 ``signoff run signoff/optical_sensor.toml`` meets the three rows. The least noise_ratio is 639.9 at sf, 125 C, 1.62 V, where the rms change over 10 us is 0.94 mV against a margin of 603 mV. The calibration ratio is 0.899 at tt, and no dark run raised an alarm. The least noise_ratio of each process corner, each at 125 C and 1.62 V, is given below from ``signoff sim signoff/optical_sensor.toml noise``.
 
