@@ -13,6 +13,8 @@ from pathlib import Path
 
 COMBINED_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPS = (-40, 27, 125)
+SUPPLIES = (1.62, 1.8, 1.98)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
@@ -29,6 +31,14 @@ class BenchError(Exception):
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
+
+def points():
+    """Every process corner, temperature and supply of the sensor's rows."""
+    for process in PROCESSES:
+        for temp in TEMPS:
+            for vdd in SUPPLIES:
+                yield process, temp, vdd
+
 
 def compose(deck, netlist, process, temp, vdd, pdk_root=None):
     """Deck text for one corner: the kit's corner, temperature, supply and cells.

@@ -5,7 +5,8 @@
 
 import re
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from taclight.bench import NUMBER
+
 PAIR_LINE = re.compile(rf"^pair (i[pn]_\w+) CLK ([01]) Q ([01]), (\d+) ns: "
                        rf"(?:flips at ({NUMBER}) uA|no flip up to ({NUMBER}) uA)$")
 LEAST_LINE = re.compile(r"^least at (\d+) ns: (i[pn]_\w+) with CLK ([01]) and Q ([01])$")

@@ -90,10 +90,6 @@ def point(table, process, temp, vdd, path="table", text=("process",)):
     raise HandCheckError(f"{path}: no row for {process}, {temp} C, {vdd} V")
 
 
-# -----------------------------------------------------------------------------
-# Command line
-# -----------------------------------------------------------------------------
-
 def hold_ratio(flip_ua, saturation_ua):
     """Flip current over one hold device's saturation current, below 1 for a stack of two."""
     if saturation_ua <= 0:
@@ -104,6 +100,11 @@ def hold_ratio(flip_ua, saturation_ua):
                              "that one hold device carries, though two of them hold the node in series")
     return ratio
 
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare sensor figures with hand calculations.")

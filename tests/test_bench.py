@@ -255,3 +255,9 @@ def test_dark_trip_point_is_the_inverter_threshold(ideal_runs):
     figures = ideal_runs[("sensor_ideal", "dark")]
     assert figures["trip_point_mv"] == pytest.approx(TRIP * 1e3, abs=3)
     assert figures["margin_mv"] == pytest.approx(figures["trip_point_mv"] - figures["sn_10us_mv"])
+
+
+def test_points_cover_every_corner_temperature_and_supply():
+    points = list(bench.points())
+    assert len(points) == 45 == len(set(points))
+    assert points[0] == ("tt", -40, 1.62) and points[-1] == ("fs", 125, 1.98)

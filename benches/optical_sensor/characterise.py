@@ -13,8 +13,6 @@ from taclight import bench
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 
-TEMPS = (-40, 27, 125)
-SUPPLIES = (1.62, 1.8, 1.98)
 FIGURES = {
     "pulse":    ("threshold_5ns_ua", "threshold_10ns_ua", "threshold_100ns_ua", "sense_capacitance_ff"),
     "dark":     ("trip_point_mv", "sn_10us_mv", "sn_100us_mv", "margin_mv", "supply_current_na"),
@@ -23,22 +21,15 @@ FIGURES = {
 COLUMNS = ("process", "temp", "vdd") + sum(FIGURES.values(), ())
 
 
-def points():
-    for process in bench.PROCESSES:
-        for temp in TEMPS:
-            for vdd in SUPPLIES:
-                yield process, temp, vdd
-
-
 def characterise(netlist, out, workers):
     jobs = []
-    for process, temp, vdd in points():
+    for process, temp, vdd in bench.points():
         for name, figures in FIGURES.items():
             folder = out / f"{process}_{temp}_{vdd}" / name
             jobs.append((folder, HERE / f"{name}.sp", netlist, process, temp, vdd, figures))
     results = bench.run_many(jobs, workers)
     table = []
-    for process, temp, vdd in points():
+    for process, temp, vdd in bench.points():
         row = {"process": process, "temp": temp, "vdd": vdd}
         for name in FIGURES:
             row.update(results[out / f"{process}_{temp}_{vdd}" / name])

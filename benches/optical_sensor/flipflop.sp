@@ -142,7 +142,6 @@ let task_count     = 1 + state_count * junction_count + 2
 let thresholds     = vector(2)
 let least_flips    = vector(2)
 let known_flips    = vector(2)
-let flip_currents  = vector(task_count)
 let width_index    = 0
 while width_index < 2
     let width          = widths[width_index]
@@ -154,7 +153,6 @@ while width_index < 2
     let known_searched = 0
     let task           = 0
     while task < task_count
-        let flip_currents[task] = 0
         let skip = 0
 
         * Task set-up: source, held state, limits
@@ -292,7 +290,6 @@ while width_index < 2
             if task ge 1
                 if task le state_count * junction_count
                     if found = 1
-                        let flip_currents[task] = high
                         let flipped_any = 1
                         if high lt least
                             let least       = high

@@ -15,8 +15,6 @@ from taclight.flipflop import FlipflopError, junction_name, pair_name, read_leas
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 
-TEMPS = (-40, 27, 125)
-SUPPLIES = (1.62, 1.8, 1.98)
 TYPICAL = ("tt", 27, 1.8)
 FIGURES = ("threshold_100ns_ua", "flip_100ns_ua", "flip_ratio",
            "threshold_10ns_ua", "flip_10ns_ua", "flip_ratio_10ns")
@@ -25,13 +23,6 @@ COLUMNS = ("process", "temp", "vdd", "threshold_100ns_ua", "flip_100ns_ua", "pai
 EVERY_PAIR = ("let every_pair  = 0", "let every_pair  = 1")
 NUMBERS = ("temp", "vdd", "threshold_100ns_ua", "flip_100ns_ua", "flip_ratio",
            "threshold_10ns_ua", "flip_10ns_ua", "flip_ratio_10ns")
-
-
-def points():
-    for process in bench.PROCESSES:
-        for temp in TEMPS:
-            for vdd in SUPPLIES:
-                yield process, temp, vdd
 
 
 def run_job(job):
@@ -46,13 +37,13 @@ def characterise(netlists, out, workers):
     if EVERY_PAIR[0] not in deck:
         raise bench.BenchError("flipflop.sp has no every_pair line")
     jobs = [(out / f"{process}_{temp}_{vdd}", bench.compose(deck, netlists, process, temp, vdd))
-            for process, temp, vdd in points()]
+            for process, temp, vdd in bench.points()]
     jobs.append((out / "every_pair", bench.compose(deck.replace(*EVERY_PAIR), netlists, *TYPICAL)))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         results = {folder: (figures, log) for folder, figures, log in pool.map(run_job, jobs)}
 
     table = []
-    for process, temp, vdd in points():
+    for process, temp, vdd in bench.points():
         figures, log = results[out / f"{process}_{temp}_{vdd}"]
         least = read_least(log)
         table.append(dict(figures, process=process, temp=temp, vdd=vdd,
