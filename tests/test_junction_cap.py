@@ -107,6 +107,15 @@ def test_ngspice_failure_raises(tmp_path, root):
         jc.simulate(deck=deck, root=tmp_path)
 
 
+def test_deck_without_figure_raises(tmp_path, root):
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(root / "tests" / "cases" / "diodes_extracted.spice", tmp_path / "build" / "extracted" / "photodiode.spice")
+    deck = tmp_path / "silent.sp"
+    deck.write_text("silent deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(jc.JunctionCapError, match="0 'pd_cap_ff = ' lines"):
+        jc.simulate(deck=deck, root=tmp_path)
+
+
 def test_no_pdk_exits_two(monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert jc.main([]) == 2

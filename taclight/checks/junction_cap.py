@@ -2,19 +2,6 @@
 # taclight/checks/junction_cap.py
 # Kit diode junction capacitance: hand calculation against ngspice
 # =============================================================================
-#
-# python -m taclight.checks.junction_cap
-#
-# Compares the photodiode cell's pd2nw capacitance, PD to VPB, from the kit
-# model parameters with an ngspice .ac run on the extracted cell. Exit 0 when
-# the two agree within TOLERANCE, 1 when they do not, 2 when either cannot run.
-#
-# The extracted cell adds wiring capacitors between PD and VPB, which the .ac
-# run sees as well. The hand figure includes them: kit diode at the
-# schematic's area and perimeter, plus every extracted capacitor from PD to VPB.
-#
-# Units follow the kit: area in um2 with cj = sw_psd_nw_cj (F/m2) * 1e-12,
-# so cj is in F/um2; perimeter in um with cjsw = 9.88e-11 (F/m) * 1e-6, F/um.
 
 import argparse
 import ast
@@ -41,7 +28,6 @@ ANODE, CATHODE = "PD", "VPB"
 CORNER = "tt"
 FIGURE = "pd_cap_ff"
 TOLERANCE = 0.20
-TIMEOUT_S = 120
 
 # Model parameters and their ngspice aliases
 REQUIRED = {
@@ -269,6 +255,8 @@ class Capacitance(NamedTuple):
 
 def junction_cap(parameters, area_um2, perimeter_um, reverse_v, temp_c):
     """Depletion capacitance in F of a reverse-biased level 3 diode, area and perimeter parts."""
+    # Units follow the kit's scaled diodes: cj in F/um2 (sw_psd_nw_cj in F/m2 times 1e-12) over
+    # an area in um2, cjsw in F/um (9.88e-11 F/m times 1e-6) over a perimeter in um
     # tlevc = 1 of ngspice diotemp.c and HSPICE: cj (1 + cta dT), cjsw (1 + ctp dT), pb - tpb dT, php - tphp dT; left out: grading temperature terms, fc forward region, diffusion capacitance (tt = 0), metal and poly terms
     # ngspice 45 takes dT from 27 C, not tref, so scales nothing at 27 C; here dT = T - tref, as the kit means
     if reverse_v < 0:
@@ -354,7 +342,7 @@ def parse_output(text, where="ngspice"):
     return value * 1e-15
 
 
-def simulate(deck=DECK, root=ROOT, timeout=TIMEOUT_S):
+def simulate(deck=DECK, root=ROOT):
     """Capacitance in F, PD to VPB, of the extracted cell from the deck's .ac run."""
     extracted = Path(root) / "build" / "extracted" / f"{CELL}.spice"
     if not extracted.is_file():
@@ -364,14 +352,13 @@ def simulate(deck=DECK, root=ROOT, timeout=TIMEOUT_S):
     # PDK_ROOT for the deck's .lib
     kit_library()
     # The deck's .include of the extracted cell is relative to the repository root
+    # The deck's single-point .ac bounds the run
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=root, env=environment,
-                             capture_output=True, text=True, timeout=timeout)
+                             capture_output=True, text=True)
     except FileNotFoundError:
         raise JunctionCapError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise JunctionCapError(f"{deck}: ngspice took over {timeout} s") from None
     output = run.stdout + run.stderr
     if run.returncode:
         last = output.strip().splitlines()[-1:] or ["no output"]
@@ -396,6 +383,8 @@ def compare():
     area_um2, perimeter_um = geometry(SCHEMATIC)
     parts = junction_cap(kit_parameters(), area_um2, perimeter_um, reverse_v, temp_c)
     simulated = simulate()
+
+    # The .ac run also sees the extracted wiring between PD and VPB, so the hand figure adds it
     wiring = wiring_cap(EXTRACTED)
     hand = parts.total + wiring
     short = MODEL.split("__diode_")[1].split("_")[0]
