@@ -229,6 +229,42 @@ The two agree within 0.1%, against the 20% that ``taclight.checks.junction_cap``
 Guard-ring check and planted fault
 ==================================
 
-``python -m taclight.checks.guard_ring GDS CELL`` requires, for each named cell, a hole in the merged tap region that holds every gate (poly over diffusion) of the cell, li1 over that ring without a break, and a contact on each of its sides. ``make guard-check`` runs it on the cells that must be guarded, current_mirror in this release. It prints one line a cell and exits 0 on a pass, 1 for a failing ring and 2 for a missing or unreadable GDS or an unknown cell.
+``python -m taclight.checks.guard_ring GDS CELL`` requires, for each named cell, a hole in the merged tap region that holds every gate (poly over diffusion) of the cell, and holds the tap polygon around that hole to the rules below. ``make guard-check`` runs it on the cells that must be guarded, current_mirror in this release. It prints one line a cell and exits 0 on a pass, 1 for a failing ring and 2 for a missing or unreadable GDS or an unknown cell.
 
-The planted fault ``guard_ring_deleted`` (``tests/faults/guard_ring_deleted.patch``) removes the ring from the current_mirror generator. Its ``[[fault]]`` entry reruns the generator and the check, which must print ``no closed tap ring``. ``signoff run signoff/primitives.toml`` reports it caught. The check reads shapes only. It does not look at the ring's implant, its well or its supply connection, and one contact on a side is enough for it.
+The rules on the ring are listed below. A side is the strip of the ring between two corners, and the corners belong to no side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Layer
+     - Rule
+   * - li1
+     - covers the ring without a break
+   * - licon1
+     - at least one on each side, and no stretch of a side longer than 0.680 um (two contact pitches of 0.340 um) without one
+   * - psdm or nsdm
+     - covers the whole tap, psdm for a ring outside n-well (p+) and nsdm for a ring inside it (n+); a ring across an n-well edge fails
+
+Two pitches let one contact drop out of a row at minimum pitch. ``guard_ring`` spreads each row at under two pitches, so its gaps stay below 510 nm. The longest licon gap of each ring of the built cells is given below, from ``licon_gaps`` of ``taclight.checks.guard_ring``. Each implant encloses its ring's tap by 125 nm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Cell
+     - Ring
+     - Longest licon gap
+   * - current_mirror
+     - p+
+     - 235 nm (left and right sides)
+   * - guard_ring
+     - p+
+     - 280 nm (bottom and top sides)
+   * - guard_ring
+     - n+
+     - 200 nm (left and right sides)
+
+guard_ring holds one device in each of its two rings, so the check fails on the cell as a whole, and ``tests/test_guard_ring_mutants.py`` holds each of its rings to the rules alone. The same file cuts broken copies of the current_mirror that its generator writes: a 0.3 um band of psdm across the whole width of the ring's left side, and every licon of the top or left side but the one at each end. Each copy must fail, naming the side.
+
+The planted fault ``guard_ring_deleted`` (``tests/faults/guard_ring_deleted.patch``) removes the ring from the current_mirror generator. Its ``[[fault]]`` entry reruns the generator and the check, which must print ``no closed tap ring``. ``signoff run signoff/primitives.toml`` reports it caught. The check reads shapes only. It does not look at the ring's supply connection, and the n-well only decides which implant the ring needs.

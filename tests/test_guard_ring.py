@@ -140,6 +140,57 @@ def test_side_without_licon_fails(tmp_path):
     assert failures == ["guard ring: current_mirror: FAIL no licon on the ring's left side"]
 
 
+@pytest.mark.parametrize("gap, passes", [(680, True), (685, False)])
+def test_licon_gap_at_the_limit(tmp_path, gap, passes):
+    # three bottom contacts out, one back in gap past the last one kept (right edge at 550)
+    drawn = cut(clean(), kdb.Box(720, 0, 1570, 250), ["licon1"])
+    drawn["licon1"].insert(kdb.Box(550 + gap, 40, 720 + gap, 210))
+    failures = check(tmp_path, drawn)
+    assert failures == ([] if passes else [
+        "guard ring: current_mirror: FAIL licon gap of 0.685 um on the ring's bottom side "
+        "(limit 0.680 um, two contact pitches)"])
+
+
+@pytest.mark.parametrize("edge, passes", [(0, True), (5, False)])
+def test_psdm_edge_at_the_tap_edge(tmp_path, edge, passes):
+    drawn = clean()
+    drawn["psdm"] -= kdb.Region(kdb.Box(OUTER.left - 200, OUTER.bottom - 200, OUTER.left + edge, OUTER.top + 200))
+    failures = check(tmp_path, drawn)
+    assert failures == ([] if passes else [
+        "guard ring: current_mirror: FAIL psdm leaves 1.790 um of the ring's left side and 2 corners bare "
+        "(p+ ring, outside n-well)"])
+
+
+def test_implant_band_names_every_side_it_crosses(tmp_path):
+    drawn = clean()
+    drawn["psdm"] -= kdb.Region(kdb.Box(OUTER.left - 200, 1000, OUTER.right + 200, 1300))
+    assert check(tmp_path, drawn) == [
+        "guard ring: current_mirror: FAIL psdm leaves 0.300 um of the ring's left side and 0.300 um of its right side "
+        "bare (p+ ring, outside n-well)"]
+
+
+@pytest.mark.parametrize("plus, implant, place", [("p", "psdm", "p+ ring, outside n-well"), ("n", "nsdm", "n+ ring, in n-well")])
+def test_missing_implant_layer_fails(tmp_path, plus, implant, place):
+    drawn = ring(plus=plus)
+    del drawn[implant]
+    path = write(tmp_path / "a.gds", {"guard_ring": drawn})
+    assert guard_ring.check(path, "guard_ring") == [f"guard ring: guard_ring: FAIL no {implant} over the ring ({place})"]
+
+
+def test_ring_across_the_nwell_edge_fails(tmp_path):
+    drawn = ring(plus="n")
+    drawn["nwell"] -= kdb.Region(kdb.Box(OUTER.left - 200, OUTER.bottom - 200, OUTER.left + 100, OUTER.top + 200))
+    path = write(tmp_path / "a.gds", {"guard_ring": drawn})
+    assert guard_ring.check(path, "guard_ring") == ["guard ring: guard_ring: FAIL the ring lies partly in n-well"]
+
+
+def test_n_ring_outside_nwell_asks_for_psdm(tmp_path):
+    drawn = ring(plus="n")
+    del drawn["nwell"]
+    path = write(tmp_path / "a.gds", {"guard_ring": drawn})
+    assert guard_ring.check(path, "guard_ring") == ["guard ring: guard_ring: FAIL no psdm over the ring (p+ ring, outside n-well)"]
+
+
 def test_empty_nwell_ring_passes(tmp_path):
     lines = []
     path = write(tmp_path / "a.gds", {"guard_ring": ring(plus="n")})

@@ -1,6 +1,6 @@
 # =============================================================================
 # tests/test_guard_ring_mutants.py
-# Guard ring check on broken copies of current_mirror
+# Guard ring check on the built cells and broken copies
 # =============================================================================
 
 import importlib.util
@@ -16,6 +16,9 @@ from taclight.tech.layers import GDS
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "current_mirror"
 
+# kinds of ring in each clean cell
+RINGS = {"current_mirror": ["p+"], "guard_ring": ["p+", "n+"]}
+
 # psdm band cut across the ring's left side, in nm
 BAND = 300
 
@@ -23,27 +26,30 @@ BAND = 300
 # Source cell
 # -----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def mirror(tmp_path_factory):
-    """The current_mirror GDS as make builds it, written by its own generator."""
-    spec = importlib.util.spec_from_file_location("layout_current_mirror", ROOT / "cells" / CELL / "layout.py")
+def build(name, out):
+    """A test cell's GDS as make builds it, written by its own generator."""
+    spec = importlib.util.spec_from_file_location(f"layout_{name}", ROOT / "cells" / name / "layout.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    out = tmp_path_factory.mktemp("mirror") / f"{CELL}.gds"
     assert command.main(module.CELL, module.generate, module.REQUIRED, module.HERE, ["--out", str(out)]) == 0
     return out
 
 
-def regions(path):
-    """Flattened, merged region of each drawing layer of the cell."""
+@pytest.fixture(scope="module")
+def mirror(tmp_path_factory):
+    return build(CELL, tmp_path_factory.mktemp("mirror") / f"{CELL}.gds")
+
+
+def regions(path, name=CELL):
+    """Flattened, merged region of each drawing layer of a cell."""
     layout = kdb.Layout()
     layout.read(str(path))
-    cell = layout.cell(CELL)
+    cell = layout.cell(name)
     drawn = {}
-    for name, (layer, datatype) in GDS.items():
-        index = layout.find_layer(layer, datatype)
+    for layer, number in GDS.items():
+        index = layout.find_layer(*number)
         if index is not None:
-            drawn[name] = kdb.Region(cell.begin_shapes_rec(index)).merged()
+            drawn[layer] = kdb.Region(cell.begin_shapes_rec(index)).merged()
     return drawn
 
 
@@ -70,16 +76,34 @@ def mutate(source, out, name, removed):
 
 
 # -----------------------------------------------------------------------------
-# Mutants
+# Clean cells
 # -----------------------------------------------------------------------------
 
 def test_clean_mirror_passes(mirror):
     lines = []
     assert guard_ring.check(mirror, CELL, lines) == []
-    assert lines[0].startswith(f"guard ring: {CELL}: pass")
+    assert lines == [f"guard ring: {CELL}: pass (ring around 10 gates, li1 closed)"]
 
 
-@pytest.mark.xfail(strict=True, reason="the check does not look at the ring's implant")
+@pytest.mark.parametrize("name", RINGS)
+def test_every_ring_of_a_clean_cell_holds(tmp_path, name):
+    # guard_ring holds one gate in each of its two rings, so each ring is taken alone
+    drawn = regions(build(name, tmp_path / f"{name}.gds"), name)
+    for layer in ("li1", "licon1", "psdm", "nsdm", "nwell"):
+        drawn.setdefault(layer, kdb.Region())
+    kinds = []
+    for polygon in drawn["tap"].merged(True, 0).each():
+        for hole in guard_ring.holes(polygon):
+            ring = kdb.Region(polygon)
+            assert guard_ring.ring_faults(ring, hole, drawn) == []
+            kinds.append(guard_ring.ring_kind(ring, drawn["nwell"]))
+    assert kinds == RINGS[name]
+
+
+# -----------------------------------------------------------------------------
+# Mutants
+# -----------------------------------------------------------------------------
+
 def test_psdm_band_cut_across_left_side_fails(mirror, tmp_path):
     drawn = regions(mirror)
     ring, outer, hole = tap_ring(drawn)
@@ -95,7 +119,6 @@ def test_psdm_band_cut_across_left_side_fails(mirror, tmp_path):
         f"guard ring: {CELL}: FAIL psdm leaves 0.300 um of the ring's left side bare (p+ ring, outside n-well)"]
 
 
-@pytest.mark.xfail(strict=True, reason="one licon at each end of a side is enough for the check")
 @pytest.mark.parametrize("side", ["top", "left"])
 def test_side_licons_but_end_ones_removed_fails(mirror, tmp_path, side):
     drawn = regions(mirror)

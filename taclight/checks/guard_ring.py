@@ -1,6 +1,6 @@
 # =============================================================================
 # taclight/checks/guard_ring.py
-# Closed tap ring and li1 around every gate of a cell
+# Closed, contacted and implanted tap ring round a cell
 # =============================================================================
 #
 # python -m taclight.checks.guard_ring GDS CELL [CELL ...]
@@ -14,9 +14,17 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from taclight.tech import layers
+from taclight.tech import layers, rules
 
 SIDES = ("left", "bottom", "right", "top")
+
+# Two pitches let one contact drop out of a row at minimum pitch.
+# guard_ring spreads its rows at under two pitches, so its gaps stay
+# below 510 nm.
+CONTACT_PITCH = rules.LICON_SIZE + rules.LICON_SPACE
+LICON_GAP     = 2 * CONTACT_PITCH
+
+IMPLANTS = {"p+": "psdm", "n+": "nsdm"}
 
 # First record of every GDS stream: length 6, HEADER, two-byte integer
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -77,17 +85,80 @@ def closed_around(region, hole):
     return False
 
 
-def bare_sides(ring, hole, licon):
-    """Sides of the ring whose strip, corners left out, holds no licon."""
+def strips(ring, hole):
+    """Box of each side of the ring between the corners, which belong to no side."""
     outer, inner = ring.bbox(), hole.bbox()
-    strips = {
+    return {
         "left": kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
         "bottom": kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom),
         "right": kdb.Box(inner.right, inner.bottom, outer.right, inner.top),
         "top": kdb.Box(inner.left, inner.top, inner.right, outer.top),
     }
+
+
+def along(side, box):
+    """Span of a box along the length of a side."""
+    return (box.bottom, box.top) if side in ("left", "right") else (box.left, box.right)
+
+
+def covered(region, side, strip):
+    """Merged spans, along the side, of the part of region in its strip."""
+    spans = []
+    for low, high in sorted(along(side, polygon.bbox()) for polygon in (region & kdb.Region(strip)).each()):
+        if spans and low <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], high)
+        else:
+            spans.append([low, high])
+    return spans
+
+
+def licon_gaps(ring, hole, licon):
+    """Longest stretch of each side's strip without licon; None for a side with none."""
     contacts = licon & ring
-    return [side for side in SIDES if (contacts & kdb.Region(strips[side])).is_empty()]
+    gaps = {}
+    for side, strip in strips(ring, hole).items():
+        spans = covered(contacts, side, strip)
+        if not spans:
+            gaps[side] = None
+            continue
+        start, stop = along(side, strip)
+        reached = [start] + [high for _, high in spans]
+        following = [low for low, _ in spans] + [stop]
+        gaps[side] = max(low - high for high, low in zip(reached, following))
+    return gaps
+
+
+def ring_kind(ring, nwell):
+    """p+ for a ring outside n-well, n+ for one inside, None for one across its edge."""
+    if (ring & nwell).is_empty():
+        return "p+"
+    return "n+" if (ring - nwell).is_empty() else None
+
+
+def bare_parts(bare, ring, hole):
+    """Where bare tap lies, as phrases: length on each side, then the corners."""
+    parts = []
+    sides = strips(ring, hole)
+    for side, strip in sides.items():
+        length = sum(high - low for low, high in covered(bare, side, strip))
+        if length:
+            owner = "its" if parts else "the ring's"
+            parts.append(f"{um(length)} of {owner} {side} side")
+    corners = ring.merged(True, 0)
+    for strip in sides.values():
+        corners -= kdb.Region(strip)
+    count = corners.interacting(bare).count()
+    if count:
+        parts.append(("a corner" if count == 1 else f"{count} corners") + ("" if parts else " of the ring"))
+    return parts
+
+
+def um(length):
+    return f"{length / 1000:.3f} um"
+
+
+def listing(parts):
+    return parts[0] if len(parts) == 1 else f"{', '.join(parts[:-1])} and {parts[-1]}"
 
 
 def plural(count, word):
@@ -98,14 +169,34 @@ def plural(count, word):
 # Check
 # -----------------------------------------------------------------------------
 
-def ring_faults(ring, hole, li1, licon):
-    """Reasons one candidate ring fails on li1 or licon; empty when it holds."""
+def ring_faults(ring, hole, drawn):
+    """Reasons one candidate ring fails on li1, licon or implant; empty when it holds."""
     faults = []
-    if not closed_around(li1 & ring, hole):
+    if not closed_around(drawn["li1"] & ring, hole):
         faults.append("li1 does not cover the ring without a break")
-    sides = bare_sides(ring, hole, licon)
-    if sides:
-        faults.append(f"no licon on the ring's {' or '.join(sides)} side")
+
+    # licon along each side
+    gaps = licon_gaps(ring, hole, drawn["licon1"])
+    bare = [side for side in SIDES if gaps[side] is None]
+    if bare:
+        faults.append(f"no licon on the ring's {' or '.join(bare)} side")
+    for side in SIDES:
+        if gaps[side] is not None and gaps[side] > LICON_GAP:
+            faults.append(f"licon gap of {um(gaps[side])} on the ring's {side} side "
+                          f"(limit {um(LICON_GAP)}, two contact pitches)")
+
+    # implant over the whole tap
+    kind = ring_kind(ring, drawn["nwell"])
+    if kind is None:
+        faults.append("the ring lies partly in n-well")
+        return faults
+    implant = IMPLANTS[kind]
+    about = f"({kind} ring, {'in' if kind == 'n+' else 'outside'} n-well)"
+    uncovered = ring - drawn[implant]
+    if (ring & drawn[implant]).is_empty():
+        faults.append(f"no {implant} over the ring {about}")
+    elif not uncovered.is_empty():
+        faults.append(f"{implant} leaves {listing(bare_parts(uncovered, ring, hole))} bare {about}")
     return faults
 
 
@@ -115,8 +206,7 @@ def examine(layout, cell_name):
         raise GuardRingError(f"no cell {cell_name} in the GDS")
     cell = layout.cell(cell_name)
     tap = flat(layout, cell, "tap")
-    li1 = flat(layout, cell, "li1")
-    licon = flat(layout, cell, "licon1")
+    drawn = {name: flat(layout, cell, name) for name in ("li1", "licon1", "psdm", "nsdm", "nwell")}
     gates = (flat(layout, cell, "poly") & flat(layout, cell, "diff")).merged()
     count = gates.count()
 
@@ -135,7 +225,7 @@ def examine(layout, cell_name):
     candidates.sort(key=lambda candidate: candidate[0])
 
     # First clean candidate wins, otherwise the one with fewest faults
-    reports = [ring_faults(ring, hole, li1, licon) for _, ring, hole in candidates]
+    reports = [ring_faults(ring, hole, drawn) for _, ring, hole in candidates]
     return min(reports, key=len), count
 
 
@@ -163,7 +253,7 @@ def check(gds_path, cell, lines=None):
 # -----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check that each cell sits in a closed tap and li1 guard ring.")
+    parser = argparse.ArgumentParser(description="Check that each cell sits in a closed, contacted and implanted guard ring.")
     parser.add_argument("gds")
     parser.add_argument("cells", nargs="+", metavar="cell")
     args = parser.parse_args(argv)

@@ -10,5 +10,3 @@ files this project cannot change.
 | ../shared/architecture.md 5.4, ../shared/design-review.md D29 | Each added square micrometre of MS source is said to put about 1 fF on SN. The sizing study measured 2.23 fF at the minimum area (0.12 um2) and 2.75 fF at 1.0 um2 (MP at twice MN, MS 1.5 um, fs, 125 C, 1.98 V, `make sizing`), about 0.6 fF per um2 at the dark point, where the junction is reverse biased by about 2 V. | sizing study |
 | ../shared/architecture.md 8, ../shared/lock/signoff/optical_sensor.limits.toml (noise_calibration about) | Both name trnoise sources for the noise transients, with fixed seeds. ngspice 45 fills trnoise's random pool from its process id at start-up, before `.options seed`, `setseed` or `set rndseed` act, so two runs of the same trnoise deck differ from the second sample on and no seed can be stated. The noise bench uses trrandom Gaussian sources, which draw from the run's seed, so that a run repeats and no random draw gates CI. | two runs of a two-source deck (trnoise and trrandom) with each seed setting |
 | ../shared/architecture.md 8, ../shared/design-review.md D4 | SN's noise within one 10 us period is said to behave as a random walk. On the extracted cell at 27 C and below, a white floor dominates both integrals instead: MP's channel noise coupled through the inverter's gate-drain capacitance and the thermal noise of MS's drain resistance, flat at SN to 1 to 10 GHz, about 0.2 mV rms (tt, 27 C, 1.8 V: MP 64 %, MS 35 %, MD 0.5 % of the 10 us integral). MD's random walk dominates only at 125 C on ff and sf (96 % at sf, 125 C, 1.62 V). So the calibration row at a 2 ns lag checks the MP and MS sources, and MD's source, which sets the least noise_ratio, carries at most 5.7 % of the calibration variance at any point. | the noise bench's per-device .noise shares at every corner |
-| taclight/checks/guard_ring.py, tests/test_guard_ring_mutants.py (psdm band) | current_mirror's ring passes with a 0.3 um band of psdm cut across the whole width of its left side. The check never reads the implant, so tap without p+ implant, which does not tie the substrate there, goes unseen. | a random draw of guard-ring mutants on current_mirror |
-| taclight/checks/guard_ring.py, tests/test_guard_ring_mutants.py (end licons) | current_mirror's ring passes with every licon of its top side removed except the one at each end, next to the corners, and the same holds for its left side. The check asks for one licon somewhere on each side, so 204 um of top side (1.85 um of left side) without a contact goes unseen. | a random draw of guard-ring mutants on current_mirror |
