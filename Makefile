@@ -29,7 +29,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures sizing characterise flipflop-table datasheet test pytest own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -102,6 +102,10 @@ characterise: $(VENV)/ready build/extracted/optical_sensor.spice
 # flip currents of dfxtp_1 at every corner, and of every pair at tt
 flipflop-table: $(VENV)/ready build/extracted/optical_sensor.spice build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 	$(PYTHON) benches/optical_sensor/flipflop_table.py
+
+# gate length of the enlarged-inverter test bug, at every corner, temperature and supply
+fault-sizing: $(VENV)/ready
+	$(PYTHON) benches/optical_sensor/fault_sizing.py
 
 # specification table of the datasheet, from the last signoff run
 datasheet: $(VENV)/ready
