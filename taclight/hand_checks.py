@@ -4,10 +4,15 @@
 # =============================================================================
 
 import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
-from taclight import bench
+from taclight import bench, fault_sizing
 from taclight.checks.netlist import NetlistError, logical_lines, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +21,14 @@ POINT = ("tt", 27, 1.8)
 EDGE_NS = 0.1
 WEAKEST = "in_a_891_413 CLK 0 Q 1"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# Constants at 27 C, SI; ni is BSIM4's
+EPSILON_0 = 8.854e-12
+THERMAL_V = 0.02585
+INTRINSIC_CM3 = 1.45e10
+FET_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+BIN_NAMES = ("toxe", "epsrox", "ndep", "k1", "vth0")
+MODEL_VALUE = re.compile(r"\b(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.{])")
 
 
 class HandCheckError(Exception):
@@ -101,6 +114,101 @@ def hold_ratio(flip_ua, saturation_ua):
     return ratio
 
 
+# -----------------------------------------------------------------------------
+# Gate capacitance of the enlarged-inverter test bug
+# -----------------------------------------------------------------------------
+
+def model_bin(path, subckt, w_um, l_um, names=BIN_NAMES):
+    """Plain-number parameters of the .model bin of a kit device that holds w by l."""
+    try:
+        lines = logical_lines(read(path))
+    except NetlistError as error:
+        raise HandCheckError(str(error)) from None
+    bins, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0].lower() == ".model":
+            bins.append({name.lower(): float(value) for name, value in MODEL_VALUE.findall(line)})
+    held = [found for found in bins
+            if {"lmin", "lmax", "wmin", "wmax"} <= set(found)
+            and found["lmin"] <= l_um / 1e6 < found["lmax"] and found["wmin"] <= w_um / 1e6 < found["wmax"]]
+    if len(held) != 1:
+        raise HandCheckError(f"{path}: {len(held)} bins of {subckt} hold W = {w_um} um, L = {l_um} um, not one")
+    missing = [name for name in names if name not in held[0]]
+    if missing:
+        raise HandCheckError(f"{path}: the {subckt} bin for W = {w_um} um, L = {l_um} um "
+                             f"has no plain {', '.join(missing)}")
+    return {name: held[0][name] for name in names}
+
+
+def oxide_capacitance(model):
+    """Cox in fF/um2 from toxe (m) and epsrox."""
+    if model["toxe"] <= 0:
+        raise HandCheckError(f"toxe {model['toxe']} is not positive")
+    return model["epsrox"] * EPSILON_0 / model["toxe"] * 1e3
+
+
+def depletion_fraction(model, gate_v):
+    """Gate-to-bulk capacitance over Cox of an nfet in depletion, from its bin's k1 and vth0.
+
+    BSIM4's long-channel depletion charge gives C/Cox = 1 / sqrt(1 + 4 (Vgb - Vfb) / k1^2),
+    with Vfb = vth0 - phi - k1 sqrt(phi) and phi = 0.4 V + U_T ln(ndep / ni).
+    """
+    phi = 0.4 + THERMAL_V * math.log(model["ndep"] / INTRINSIC_CM3)
+    flat_band = model["vth0"] - phi - model["k1"] * math.sqrt(phi)
+    if gate_v <= flat_band:
+        raise HandCheckError(f"gate at {gate_v} V is not above the flat band ({flat_band:.3f} V)")
+    if model["k1"] <= 0:
+        raise HandCheckError(f"k1 {model['k1']} is not positive")
+    return 1 / math.sqrt(1 + 4 * (gate_v - flat_band) / model["k1"] ** 2)
+
+
+def added_gate_capacitance(cox_n, cox_p, added_mn_um2, added_mp_um2, mn_fraction):
+    """Gate capacitance added on SN in fF: MP inverted (all of Cox), MN in depletion."""
+    return cox_p * added_mp_um2 + cox_n * mn_fraction * added_mn_um2
+
+
+def gate_areas(path):
+    """(MN, MP) gate area in um2 of a netlist, from the W and L of XMN* and XMP."""
+    try:
+        lines = logical_lines(read(path))
+    except NetlistError as error:
+        raise HandCheckError(str(error)) from None
+    areas = {"MN": 0.0, "MP": 0.0}
+    for line in lines:
+        words = line.split()
+        device = words[0].upper()
+        kind = "MN" if device.startswith("XMN") else "MP" if device == "XMP" else None
+        if kind is None:
+            continue
+        sizes = dict(re.findall(r"\b([WL])=([0-9.]+)(?=\s)", line + " "))
+        if set(sizes) != {"W", "L"}:
+            raise HandCheckError(f"{path}: {words[0]} has no numeric W and L")
+        areas[kind] += float(sizes["W"]) * float(sizes["L"])
+    if not all(areas.values()):
+        raise HandCheckError(f"{path}: no MN or no MP device")
+    return areas["MN"], areas["MP"]
+
+
+def patched_netlist(patch, cell_folder, out):
+    """The cell's netlist with a test-bug patch applied to a copy of its folder."""
+    copy = Path(out) / "cells" / Path(cell_folder).name
+    if copy.exists():
+        shutil.rmtree(copy)
+    shutil.copytree(cell_folder, copy)
+    try:
+        done = subprocess.run(["patch", "-p1", "--quiet", "-i", str(Path(patch).resolve())], cwd=out,
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise HandCheckError("patch is not on PATH") from None
+    if done.returncode:
+        raise HandCheckError(f"{patch} does not apply: {(done.stdout + done.stderr).strip()}")
+    return copy / f"{copy.name}.spice"
+
 
 # -----------------------------------------------------------------------------
 # Command line
@@ -114,6 +222,9 @@ def main(argv=None):
     parser.add_argument("--flipflop", default=ROOT / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice",
                         type=Path)
     parser.add_argument("--schematic", default=ROOT / "cells" / "optical_sensor" / "optical_sensor.spice", type=Path)
+    parser.add_argument("--fault-table", default=ROOT / "doc" / "optical_sensor_fault_sizing.csv", type=Path)
+    parser.add_argument("--fault-patch", default=ROOT / "tests" / "faults" / "inverter_gates_enlarged.patch",
+                        type=Path)
     parser.add_argument("--out", default=ROOT / "build" / "hand_checks", type=Path)
     args = parser.parse_args(argv)
     try:
@@ -154,7 +265,31 @@ def main(argv=None):
         ratio = hold_ratio(flips["flip_100ns_ua"], saturation)
         print(f"the same against one hold device (pfet_01v8_hvt 0.42/0.15 um, hold_device.sp): "
               f"{saturation:.4g} uA saturation current, ratio {ratio:.3f}")
-    except (HandCheckError, bench.BenchError) as error:
+
+        # SN capacitance added by the enlarged-inverter test bug
+        enlarged = fault_sizing.read_csv(args.fault_table)
+        length = fault_sizing.chosen(enlarged, fault_sizing.search_ratio())
+        args.out.mkdir(parents=True, exist_ok=True)
+        patched = patched_netlist(args.fault_patch, args.schematic.parent, args.out)
+        good_mn, good_mp = gate_areas(args.schematic)
+        bad_mn, bad_mp = gate_areas(patched)
+        if not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip((bad_mn, bad_mp), fault_sizing.gate_areas(length))):
+            raise HandCheckError(f"{args.fault_patch.name} gives gate areas {bad_mn:.4g} and {bad_mp:.4g} um2, "
+                                 f"not those of the {length:g} um step that {args.fault_table.name} chooses")
+        models = Path(os.environ.get("PDK_ROOT", "")) / FET_MODELS
+        nfet = model_bin(models, "sky130_fd_pr__nfet_01v8", fault_sizing.WIDTH_UM, length)
+        pfet = model_bin(models, "sky130_fd_pr__pfet_01v8", fault_sizing.WIDTH_UM, length, ("toxe", "epsrox"))
+        cox_n, cox_p = oxide_capacitance(nfet), oxide_capacitance(pfet)
+        fraction = depletion_fraction(nfet, 0.0)
+        expected = added_gate_capacitance(cox_n, cox_p, bad_mn - good_mn, bad_mp - good_mp, fraction)
+        added = enlarged[length]["points"][POINT]["sense_capacitance_ff"] - figures["sense_capacitance_ff"]
+        ratio = agree(added, expected, "added SN capacitance of the enlarged inverter")
+        print(f"SN capacitance added by {args.fault_patch.name} at {corner}: {added:.4g} fF simulated "
+              f"(pulse.sp on both extracted cells), {expected:.4g} fF from Cox {cox_p:.3f} fF/um2 over "
+              f"{bad_mp - good_mp:.4g} um2 of MP and {fraction:.3f} of Cox {cox_n:.3f} fF/um2 over "
+              f"{bad_mn - good_mn:.4g} um2 of MN in depletion (k1 {nfet['k1']:.3g}, vth0 {nfet['vth0']:.3g} V), "
+              f"ratio {ratio:.3f}")
+    except (HandCheckError, bench.BenchError, fault_sizing.SizingError) as error:
         print(f"hand_checks: error: {error}", file=sys.stderr)
         return 1
     return 0

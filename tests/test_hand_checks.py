@@ -3,6 +3,8 @@
 # Hand calculations of the sensor's threshold and node capacitance
 # =============================================================================
 
+import math
+
 import pytest
 
 from taclight import hand_checks as hc
@@ -110,3 +112,81 @@ def test_slave_hold_bench_fails_when_q_does_not_follow_the_node(root, tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run(text, tmp_path, ["hold_high_ua"])
     assert "error: Q stayed high" in (tmp_path / "run.log").read_text()
+
+
+# -----------------------------------------------------------------------------
+# Gate capacitance of the enlarged-inverter test bug
+# -----------------------------------------------------------------------------
+
+def test_model_bin_is_the_one_holding_the_size(cases):
+    small = hc.model_bin(cases / "fet_bins.spice", "test_nfet", 0.5, 0.5)
+    assert small == {"toxe": 4e-9, "epsrox": 3.9, "ndep": 1e17, "k1": 0.4, "vth0": 0.45}
+    assert hc.model_bin(cases / "fet_bins.spice", "test_nfet", 0.5, 2, ("toxe", "vth0")) == {"toxe": 5e-9, "vth0": 0.5}
+    # the other device's bin holds the size too, but belongs to another subckt
+    assert hc.model_bin(cases / "fet_bins.spice", "other_nfet", 0.5, 0.5)["toxe"] == 9e-9
+
+
+@pytest.mark.parametrize("subckt, w, l, message", [
+    ("test_nfet", 0.5, 2, "no plain k1"),
+    ("test_nfet", 2, 0.5, "0 bins"),
+    ("test_nfet", 0.5, 5, "0 bins"),
+    ("nokit_nfet", 0.5, 0.5, "0 bins"),
+])
+def test_model_bin_without_a_plain_value_or_a_bin_fails(cases, subckt, w, l, message):
+    with pytest.raises(hc.HandCheckError, match=message):
+        hc.model_bin(cases / "fet_bins.spice", subckt, w, l)
+
+
+def test_model_bin_of_a_missing_file_fails(cases):
+    with pytest.raises(hc.HandCheckError, match="not found"):
+        hc.model_bin(cases / "missing.spice", "test_nfet", 0.5, 0.5)
+
+
+def test_oxide_capacitance_of_the_kit_nfet():
+    # 3.9 * 8.854e-12 F/m / 4.148e-9 m = 8.325e-3 F/m2 = 8.325 fF/um2
+    assert hc.oxide_capacitance({"toxe": 4.148e-9, "epsrox": 3.9}) == pytest.approx(8.325, rel=1e-3)
+
+
+def test_depletion_fraction_on_round_numbers():
+    # ndep puts phi at 1 V; k1 0.5 and vth0 0.5 put the flat band at 0.5 - 1 - 0.5 = -1 V.
+    # At 0 V: 1 / sqrt(1 + 4 * 1 / 0.25) = 1 / sqrt(17); at 1 V: 1 / sqrt(33).
+    model = {"ndep": hc.INTRINSIC_CM3 * math.exp(0.6 / hc.THERMAL_V), "k1": 0.5, "vth0": 0.5}
+    assert hc.depletion_fraction(model, 0.0) == pytest.approx(1 / math.sqrt(17))
+    assert hc.depletion_fraction(model, 1.0) == pytest.approx(1 / math.sqrt(33))
+    with pytest.raises(hc.HandCheckError, match="flat band"):
+        hc.depletion_fraction(model, -1.0)
+
+
+def test_inverted_mp_takes_all_of_cox_and_mn_the_fraction():
+    # MP: 10 fF/um2 * 1 um2; MN: 8 fF/um2 * 0.25 * 2 um2
+    assert hc.added_gate_capacitance(8.0, 10.0, 2.0, 1.0, 0.25) == pytest.approx(14.0)
+    assert hc.added_gate_capacitance(8.0, 10.0, 1.0, 2.0, 0.25) == pytest.approx(22.0)
+
+
+def test_gate_areas_add_the_mn_fingers(cases):
+    assert hc.gate_areas(cases / "inverter_sizes.spice") == pytest.approx((2.0, 3.0))
+
+
+def test_gate_areas_without_sizes_fail(cases, tmp_path):
+    text = (cases / "inverter_sizes.spice").read_text().replace("L=1 W=3", "L=1")
+    (tmp_path / "cell.spice").write_text(text)
+    with pytest.raises(hc.HandCheckError, match="XMP has no numeric W and L"):
+        hc.gate_areas(tmp_path / "cell.spice")
+    (tmp_path / "cell.spice").write_text(text.replace("XMP ", "XQP "))
+    with pytest.raises(hc.HandCheckError, match="no MN or no MP"):
+        hc.gate_areas(tmp_path / "cell.spice")
+
+
+def test_patched_netlist_has_the_enlarged_gates(root, tmp_path):
+    patch = root / "tests" / "faults" / "inverter_gates_enlarged.patch"
+    patched = hc.patched_netlist(patch, root / "cells" / "optical_sensor", tmp_path)
+    good = hc.gate_areas(root / "cells" / "optical_sensor" / "optical_sensor.spice")
+    assert good == pytest.approx((2 * 0.42 * 0.15, 0.42 * 0.15))
+    assert hc.gate_areas(patched)[0] > 10 * good[0] and hc.gate_areas(patched)[1] > 10 * good[1]
+
+
+def test_patch_that_does_not_apply_fails(root, tmp_path, cases):
+    bad = tmp_path / "bad.patch"
+    bad.write_text("--- a/cells/optical_sensor/nokit.txt\n+++ b/cells/optical_sensor/nokit.txt\n@@ -1 +1 @@\n-a\n+b\n")
+    with pytest.raises(hc.HandCheckError, match="does not apply"):
+        hc.patched_netlist(bad, root / "cells" / "optical_sensor", tmp_path / "copy")
