@@ -60,8 +60,8 @@ The findings are listed below with the case that fails, the fix and the test or 
    * - D6
      - The count resolution of the monitor uses up the temperature budget.
      - S
-     - The PTAT oscillator at ss, -40 C, res high. The PTAT current spans 114 to 391 nA, and a 100 us window gives 105 to 317 counts, so one count is 0.85 to 1.4 K for each counter.
-     - The counting window is 1 ms, set in the digital logic outside the block. The resistor and start-up are sized for 114 to 391 nA.
+     - The PTAT oscillator at ss, -40 C, res high. The PTAT current spans 114 to 391 nA, and a 100 us window gives 105 to 317 counts, so one count is 0.32 to 0.95 %, or 0.53 to 1.6 K for each counter at a ratio slope of about 0.6 %/K.
+     - The counting window is 1 ms, set in the digital logic outside the block, which makes one count 0.05 to 0.16 K. The resistor and start-up are sized for 114 to 391 nA.
      - Readout tests that quantise the counts with the 1 ms window (not built yet)
    * - D7
      - The skew formula V_M/(VDD - V_M) does not hold for starved rings.
@@ -80,7 +80,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - M
      - MN in depletion gives about a third of 8.4 fF/um2. A 3 um2 gate then gives a 10 ns threshold near 1.5 uA, still under the 2 uA limit.
      - The gate area is found by simulation at 1.98 V so that the 10 ns threshold exceeds 2 uA at every corner. The 20 uA bisection ceiling leaves the faulty run a figure to print.
-     - [[fault]] entry for enlarged alarm-inverter gates (not built yet)
+     - The [[fault]] entry inverter_gates_enlarged of ``signoff/optical_sensor.toml`` with ``fails = "spec:alarm_10ns"``. ``make fault-sizing`` stepped the gate length of 0.65 um fingers by 0.25 um on the extracted patched cell at every corner, temperature and supply (kit corners without res and cap), and 3.0 um is the least length whose least threshold (2.163 uA, sf, -40 C, 1.62 V) is above 2 uA by more than the search's 2 % bracket. The faults check of ``signoff run`` gave 2.163 to 2.947 uA, every point over the limit. At 1.5 um, 2.9 um2 of inverter gate in all, near the 3 um2 of the finding, the least threshold was 1.12 uA, under the limit as the finding expects. MN in depletion gives 0.193 of Cox at SN = 0 V, not a third, and ``make hand-check`` compares the added capacitance with that fraction (ratio 1.134, doc/optical_sensor.rst section 11).
    * - D10
      - The recovery measure fails at cold.
      - M
@@ -132,7 +132,7 @@ The findings are listed below with the case that fails, the fix and the test or 
    * - D18
      - The sensor of the first layout fails row 1 at the fast-PMOS hot corner.
      - S
-     - The review gave a trip point of 1.19 V and SN of 1.14 V at fs, 125 C, 1.98 V for MS at 2 um and MP at twice MN. The pulse bench on the first layout's extracted cell (commit 8977a71) gave a trip point of 1.104 V and a 100 ns threshold of 0.351 uA there, so on this project's benches row 1 held with 30 % to spare. The finding did not reproduce.
+     - The review gave a trip point of 1.19 V and SN of 1.14 V at fs, 125 C, 1.98 V for MS at 2 um and MP at twice MN, on the models of libs.tech/ngspice (D39). On libs.tech/combined, which signoff loads, the pulse bench on the first layout's extracted cell (commit 8977a71) gave a trip point of 1.104 V and a 100 ns threshold of 0.351 uA there, so row 1 held with 30 % to spare.
      - The inverter ratio was swept anyway (doc/optical_sensor.rst section 4). MN at twice MP lowers the hot trip point and the 100 ns threshold at that corner to 0.091 uA.
      - alarm_100ns and alarm_10ns rows at every corner, temperature and supply of ``signoff run signoff/optical_sensor.toml``
    * - D19
@@ -171,13 +171,25 @@ The findings are listed below with the case that fails, the fix and the test or 
      - The kit's SPICE netlist of dfxtp_1 gives no drain areas, so no junction diode or capacitance, and a struck node is driven past the rail.
      - The benches use the flip-flop that signoff extracts from the kit's layout, with areas and the same net names. signoff supplies it to the flip-flop bench, and ``make pytest``, ``make hand-check`` and ``make flipflop-table`` write it to ``build/extracted/sky130_fd_sc_hd__dfxtp_1.spice`` (``signoff extract``) for own runs.
      - ``tests/test_flipflop.py`` requires a current source on every source and drain net of that netlist for each diffusion type on it. The fault map's junction test is not built yet.
+   * - D29
+     - The photodiode area was chosen after the sizes that depend on it.
+     - S
+     - Each square micrometre of MS source adds capacitance to SN and raises the 10 ns threshold, so a change after the fault map would reopen rows 1 to 4 and the planted gate fault. The finding says about 1 fF per um2; the sizing study measured about 0.6 fF per um2 at the dark point (``tests/misses.md``).
+     - The sizing study fixed the area at 1.0 um2 with the other sizes, before the planted faults and the fault map (doc/optical_sensor.rst section 4).
+     - The sizing study's table. The enlarged-gate fault was sized on the cell with that area (section 11 of the datasheet).
+   * - D31
+     - Layout faults without a build catch nothing.
+     - M
+     - A patch to a layout generator with no build leaves the old GDS, so signoff judges the good cell.
+     - Each [[fault]] that patches a generator has a build that reruns it. inverter_gates_enlarged remakes the GDS, LEF and netlist with ``make``, sensing_node_shorted and photodiode_opened rerun the sensor's generator, and guard_ring_deleted reruns the mirror's.
+     - The faults check of ``signoff run signoff/optical_sensor.toml`` (3 of 3 caught) and of ``signoff/primitives.toml`` (1 of 1). The two layout faults fail LVS, and their patched layouts are clean in DRC.
 
 Coverage status
 ===============
 
-The optical sensor has its schematic, layout, LEF, Verilog model, the pulse, dark, recovery, noise and flip-flop benches, and its datasheet (doc/optical_sensor.rst). ``signoff run signoff/optical_sensor.toml`` passes drc, lvs, pex, lef, rebuilt and the lock, and meets alarm_100ns, alarm_10ns, flip_ratio, flip_ratio_10ns, dark_margin, dark_margin_mismatch, noise_ratio, noise_calibration, dark_noisy and width on the extracted netlist at every corner, temperature and supply where the specification sets them. Its run ends SIGNOFF OPEN on the reset policy row, whose monitor is not built yet, and on the height row, whose pending reason starts with 'tool:'. The seven primitive test cells pass DRC, LVS, extraction and the three rows of ``signoff/primitives.limits.toml`` in ``signoff run signoff/primitives.toml``, and the planted fault "guard ring deleted" is caught there by the own guard-ring check (architecture section 11).
+The optical sensor has its schematic, layout, LEF, Verilog model, the pulse, dark, recovery, noise and flip-flop benches, and its datasheet (doc/optical_sensor.rst). ``signoff run signoff/optical_sensor.toml`` passes drc, lvs, pex, lef, rebuilt, the lock and the faults check (inverter_gates_enlarged, sensing_node_shorted and photodiode_opened, each caught), and meets alarm_100ns, alarm_10ns, flip_ratio, flip_ratio_10ns, dark_margin, dark_margin_mismatch, noise_ratio, noise_calibration, dark_noisy and width on the extracted netlist at every corner, temperature and supply where the specification sets them. Its run ends SIGNOFF OPEN on the reset policy row, whose monitor is not built yet, and on the height row, whose pending reason starts with 'tool:'. The seven primitive test cells pass DRC, LVS, extraction and the three rows of ``signoff/primitives.limits.toml`` in ``signoff run signoff/primitives.toml``, and the planted fault "guard ring deleted" is caught there by the own guard-ring check (architecture section 11).
 
-Of the findings, D2 to D4, D10 to D13, D19, D23 and D24 are covered by the tests and rows named above, D5 for the sensor's benches, and D18 was run and did not reproduce. D1, D5 for the monitor, D6 to D9, D14 to D17 and D20 to D22 wait for the parts not built yet (laser model, fault map, planted sensor faults, monitor and reset policy). The review cases of issue 7 are D13 to D17.
+Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29 and D31 are covered by the tests and rows named above, D5 for the sensor's benches, and D18, whose figures came from libs.tech/ngspice, did not reproduce on libs.tech/combined. D1, D5 for the monitor, D6 to D8, D14 to D17 and D20 to D22 wait for the parts not built yet (laser model, fault map, monitor and reset policy). D25 to D28, D30 and D32 to D45 have no row in this table yet. The review cases of issue 7 are D13 to D17.
 
 CPU budget per bench
 ====================
@@ -207,11 +219,11 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - signoff optical_sensor
      - 45 runs of pulse, dark, noise and flipflop, 40 mismatch runs, 5 recovery runs
      - 25 min
-     - 814.4 s: layout checks and 236 bench runs. Measured alone with ``signoff sim``, pulse took 72.8 s for 50 runs (45 points and the five corners of the stretch rows), dark 38.3 s for 90 runs (45 points, 40 mismatch samples, five corners), recovery 7.1 s for 5 runs, noise 187.8 s for 46 runs (45 points and tt) and flipflop 511.4 s for 45 runs. The reset policy row is not built yet.
+     - 640.6 s without the faults check: layout checks and 236 bench runs. Measured alone with ``signoff sim`` in an earlier run of the same benches (814.4 s for the whole check then), pulse took 72.8 s for 50 runs (45 points and the five corners of the stretch rows), dark 38.3 s for 90 runs (45 points, 40 mismatch samples, five corners), recovery 7.1 s for 5 runs, noise 187.8 s for 46 runs (45 points and tt) and flipflop 511.4 s for 45 runs. The reset policy row is not built yet.
    * - planted faults
      - 45 pulse runs and two LVS runs
      - 5 min
-     - 5.1 s, guard_ring_deleted only (the sensor's three faults are not built yet)
+     - 53.3 s for the sensor's three faults in a whole ``signoff run signoff/optical_sensor.toml`` (693.9 s with the faults check against 640.6 s for the same run with every other check, ``--only lock,rebuilt,lef,lvs,pex,drc,spec``), where one alarm_10ns search at 45 points is the bulk. Run alone (``--only faults``) the check also runs the whole spec of the clean copy at two jobs, 695.5 s (351 s of wall time). guard_ring_deleted takes 5.1 s in ``signoff run signoff/primitives.toml``.
    * - signoff monitor
      - 30 runs of about 60 s
      - 30 min
@@ -235,4 +247,4 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
 
 The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 259 s of wall time on the development machine with the present steps.
 
-Three sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs) and ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair), all measured with ``/usr/bin/time``.
+Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 49.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``.

@@ -56,12 +56,18 @@ package with its dependencies from PyPI, among them laygo2 0.6.9 (pinned in
 copies the built netlists and LEF over the committed ones, and `make figures`
 renders the cell pictures of the datasheets with KLayout.
 
-Four targets rewrite committed study results and run outside CI:
+Five targets rewrite committed study results and run outside CI:
 
     make sizing          # sensor sizing study on schematic variants (about 50 CPU minutes)
     make characterise    # sensor benches on the extracted cell at every corner, temperature and supply
     make flipflop-table  # flip currents of dfxtp_1 at every corner, and of every pair at tt (about 12 CPU minutes)
-    make datasheet     # specification table of doc/optical_sensor.rst from the last signoff run
+    make fault-sizing    # gate length of the enlarged-inverter test bug (about 50 CPU minutes)
+    make datasheet       # specification table of doc/optical_sensor.rst from the last signoff run
+
+The sensor's planted faults are patches in `tests/faults` (enlarged inverter
+gates, SN shorted to ground, the photodiode cut from SN), which the faults
+check of `signoff run signoff/optical_sensor.toml` applies to a copy of the
+project. Each patch says in its first lines that it is a deliberate test bug.
 
 ## Tools
 
@@ -71,6 +77,7 @@ The project needs these tools on PATH, with the SKY130 kit (sky130A) under
 | tool | used for |
 |---|---|
 | python3 (3.11 or newer) | layout library, generators, tests |
+| patch | applies the planted-fault patches to copies (fault sizing study, hand check) |
 | xschem | netlist from the schematic |
 | magic | LEF abstract |
 | klayout | cell pictures (`klayout -zz`) |
@@ -91,9 +98,9 @@ the locked specification and are never edited here.
 | taclight/export | laygo2 design to klayout.db and GDS, Magic script for LEF |
 | taclight/primitives | device row, matched pair, current mirror, tap row, guard ring, photodiode |
 | taclight/checks | own layout checks (cell size, guard ring, diode perimeter) |
-| taclight/bench.py, hand_checks.py, datasheet.py, flipflop.py | own ngspice runs, hand calculations of the sensor's figures, datasheet tables, the flip-flop bench's pair lines |
+| taclight/bench.py, hand_checks.py, datasheet.py, flipflop.py, fault_sizing.py | own ngspice runs, hand calculations of the sensor's figures, datasheet tables, the flip-flop bench's pair lines, the steps and tables of the enlarged-gate fault |
 | cells/NAME | schematic, netlist, layout generator and sizes; the sensor's symbol, LEF and Verilog |
 | benches/NAME | ngspice decks and scripts of each block's benches |
 | signoff | sign-off configurations, locked limits, pending list |
 | doc | design notes and the review table |
-| tests | pytest suites, with inputs in tests/cases |
+| tests | pytest suites, with inputs in tests/cases and planted-fault patches in tests/faults |
