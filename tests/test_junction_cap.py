@@ -98,21 +98,16 @@ def test_missing_extracted_netlist_raises(tmp_path):
         jc.simulate(root=tmp_path)
 
 
-def test_ngspice_failure_raises(tmp_path, root):
+@pytest.mark.parametrize("text, message", [
+    ("broken deck\n.include no_such_file.spice\n.end\n", "ngspice exited 1"),
+    ("silent deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", "0 'pd_cap_ff = ' lines"),
+])
+def test_failed_or_silent_ngspice_raises(tmp_path, root, text, message):
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     shutil.copy(root / "tests" / "cases" / "diodes_extracted.spice", tmp_path / "build" / "extracted" / "photodiode.spice")
-    deck = tmp_path / "broken.sp"
-    deck.write_text("broken deck\n.include no_such_file.spice\n.end\n")
-    with pytest.raises(jc.JunctionCapError, match="ngspice exited 1"):
-        jc.simulate(deck=deck, root=tmp_path)
-
-
-def test_deck_without_figure_raises(tmp_path, root):
-    (tmp_path / "build" / "extracted").mkdir(parents=True)
-    shutil.copy(root / "tests" / "cases" / "diodes_extracted.spice", tmp_path / "build" / "extracted" / "photodiode.spice")
-    deck = tmp_path / "silent.sp"
-    deck.write_text("silent deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(jc.JunctionCapError, match="0 'pd_cap_ff = ' lines"):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(jc.JunctionCapError, match=message):
         jc.simulate(deck=deck, root=tmp_path)
 
 
