@@ -83,10 +83,18 @@ def test_too_long_ms_fails_the_site_limit(sensor, cases, case):
     ("sizes_wide_mp.toml", "reach the gate contact band"),
     ("sizes_three_fingers.toml", "MN has 3 fingers; the row draws 1 or 2"),
     ("sizes_small_area.toml", "below the .* nm2 that its contact region takes"),
+    ("sizes_mn_590.toml", "MN at w = 590 nm runs its li1 within li.3 of a rail or the gate contacts"),
 ])
 def test_sizes_that_do_not_fit_the_row_fail(sensor, cases, case, message):
     with pytest.raises(sensor.SizeError, match=message):
         sensor.generate(sensor.read_sizes(cases / case))
+
+
+def test_widest_single_contact_mn_fits(sensor, cases):
+    cell, width = sensor.generate(sensor.read_sizes(cases / "sizes_mn_580.toml"))
+    layout = cell.layout()
+    li1 = kdb.Region(layout.top_cell().shapes(layout.find_layer(67, 20))).merged()
+    assert width == 11 * 460 and li1.space_check(170).is_empty()
 
 
 def test_device_the_template_refuses_fails_cleanly(sensor, cases, tmp_path, capsys):

@@ -105,6 +105,16 @@ def generate(sizes):
     psdm_bottom = gate_y + half_licon + PLICON_SPACE_PSDM
     if psdm_bottom > min(y_ms, y_mp) - r.IMPLANT_ENCLOSE_DIFF:
         raise SizeError("pmos devices reach the gate contact band")
+
+    # A second contact row runs li1 past the diffusion, so the li1 of every
+    # column is held li.3 clear of the rails and the gate contact pads.
+    gate_li = half_licon + r.LI_ENCLOSE_LICON_1D
+    li_bands = {"nmos": (RAIL_LI + r.LI_SPACE, gate_y - gate_li - r.LI_SPACE),
+                "pmos": (gate_y + gate_li + r.LI_SPACE, grids.ROW_HEIGHT - RAIL_LI - r.LI_SPACE)}
+    for name, device, y in (("MS", ms, y_ms), ("MP", mp, y_mp), ("MD", md, y_n), ("MN", mn, y_n)):
+        low, high = li_bands[device.kind]
+        if y + device.li_span()[0] < low or y + device.li_span()[1] > high:
+            raise SizeError(f"{name} at w = {device.w} nm runs its li1 within li.3 of a rail or the gate contacts")
     sn_bottom = max(psdm_bottom + r.IMPLANT_ENCLOSE_DIFF, NWELL_BOTTOM + r.NWELL_ENCLOSE_PDIFF)
 
     # SN diffusion relative to MS, its lower part poly.4 clear of the gate end cap
