@@ -56,7 +56,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - optical_sensor and monitor sign-off at the locked corners. The flip-flop bench needs about 2 h over 45 runs and the 10 us trnoise run 16 s a run. The monitor rings have 84 to 92 transistors, not 30, and cost about 160 s a run.
      - Flip currents come from a .dc sweep, confirmed by two transients at plus and minus 2% on the weakest two pairs. The trnoise step is set by the calibration row. Monitor periods come from the last three cycles, with MODE changes and the 27 C trim inside one run and vdd 1.62 and 1.98 V only. Each bench gets a measured CPU budget and CI prints the time of each step.
-     - CI's printed step times and the CPU budget table of section 4. The flip-flop bench takes 11.4 CPU seconds a run in transients (45 runs, 8.5 CPU minutes), not .dc (D23). The noise bench takes 4.1 CPU seconds a run with 60 ps samples in its 0.5 us calibration run and 2 ns samples in its 10 us dark run. The monitor is not built yet.
+     - CI's printed step times and the CPU budget table of section 4. The flip-flop bench takes 11.4 CPU seconds a run in transients (45 runs, 8.5 CPU minutes), not .dc (D23). The noise bench takes 4.1 CPU seconds a run with 60 ps samples in its 0.5 us calibration run and 2 ns samples in its 10 us dark run. The sensor's three planted faults take 53 to 84 CPU seconds in a whole ``signoff run``, against the 5 minutes of the planted-faults step. The monitor is not built yet.
    * - D6
      - The count resolution of the monitor uses up the temperature budget.
      - S
@@ -80,7 +80,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - M
      - MN in depletion gives about a third of 8.4 fF/um2. A 3 um2 gate then gives a 10 ns threshold near 1.5 uA, still under the 2 uA limit.
      - The gate area is found by simulation at 1.98 V so that the 10 ns threshold exceeds 2 uA at every corner. The 20 uA bisection ceiling leaves the faulty run a figure to print.
-     - The [[fault]] entry inverter_gates_enlarged of ``signoff/optical_sensor.toml`` with ``fails = "spec:alarm_10ns"``. ``make fault-sizing`` stepped the gate length of 0.65 um fingers by 0.25 um on the extracted patched cell at every corner, temperature and supply (kit corners without res and cap), and 3.0 um is the least length whose least threshold (2.163 uA, sf, -40 C, 1.62 V) is above 2 uA by more than the search's 2 % bracket. The faults check of ``signoff run`` gave 2.163 to 2.947 uA, every point over the limit. At 1.5 um, 2.9 um2 of inverter gate in all, near the 3 um2 of the finding, the least threshold was 1.12 uA, under the limit as the finding expects. MN in depletion gives 0.193 of Cox at SN = 0 V, not a third, and ``make hand-check`` compares the added capacitance with that fraction (ratio 1.134, doc/optical_sensor.rst section 11).
+     - The [[fault]] entry inverter_gates_enlarged of ``signoff/optical_sensor.toml`` with ``fails = "spec:alarm_10ns"``. ``make fault-sizing`` stepped the gate length of 0.58 um fingers by 0.25 um on the extracted patched cell at every corner, temperature and supply (kit corners without res and cap), and 3.25 um is the least length whose least threshold (2.205 uA, sf, -40 C, 1.62 V) is above 2 uA by more than the search's 2 % bracket. The faults check of ``signoff run`` gave 2.205 to 2.891 uA, every point over the limit. At 1.5 um, 2.6 um2 of inverter gate in all, the least threshold was 1.04 uA, under the limit as the finding expects for 3 um2. MN in depletion gives 0.193 of Cox at SN = 0 V, not a third, and ``make hand-check`` compares the added capacitance with that fraction (ratio 1.145, doc/optical_sensor.rst section 11).
    * - D10
      - The recovery measure fails at cold.
      - M
@@ -219,11 +219,11 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - signoff optical_sensor
      - 45 runs of pulse, dark, noise and flipflop, 40 mismatch runs, 5 recovery runs
      - 25 min
-     - 640.6 s without the faults check: layout checks and 236 bench runs. Measured alone with ``signoff sim`` in an earlier run of the same benches (814.4 s for the whole check then), pulse took 72.8 s for 50 runs (45 points and the five corners of the stretch rows), dark 38.3 s for 90 runs (45 points, 40 mismatch samples, five corners), recovery 7.1 s for 5 runs, noise 187.8 s for 46 runs (45 points and tt) and flipflop 511.4 s for 45 runs. The reset policy row is not built yet.
+     - 628.8 to 640.6 s without the faults check: layout checks and 236 bench runs. Measured alone with ``signoff sim`` in an earlier run of the same benches (814.4 s for the whole check then), pulse took 72.8 s for 50 runs (45 points and the five corners of the stretch rows), dark 38.3 s for 90 runs (45 points, 40 mismatch samples, five corners), recovery 7.1 s for 5 runs, noise 187.8 s for 46 runs (45 points and tt) and flipflop 511.4 s for 45 runs. The reset policy row is not built yet.
    * - planted faults
      - 45 pulse runs and two LVS runs
      - 5 min
-     - 53.3 s for the sensor's three faults in a whole ``signoff run signoff/optical_sensor.toml`` (693.9 s with the faults check against 640.6 s for the same run with every other check, ``--only lock,rebuilt,lef,lvs,pex,drc,spec``), where one alarm_10ns search at 45 points is the bulk. Run alone (``--only faults``) the check also runs the whole spec of the clean copy at two jobs, 695.5 s (351 s of wall time). guard_ring_deleted takes 5.1 s in ``signoff run signoff/primitives.toml``.
+     - 53 to 84 s for the sensor's three faults in a whole ``signoff run signoff/optical_sensor.toml``, from two pairs of runs (693.9 and 713.0 s with the faults check, 640.6 and 628.8 s for the same run with every other check, ``--only lock,rebuilt,lef,lvs,pex,drc,spec``), where one alarm_10ns search at 45 points is the bulk. Run alone (``--only faults``) the check also runs the whole spec of the clean copy at two jobs, 695.5 s (351 s of wall time). guard_ring_deleted takes 5.1 s in ``signoff run signoff/primitives.toml``.
    * - signoff monitor
      - 30 runs of about 60 s
      - 30 min
@@ -247,4 +247,4 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
 
 The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 259 s of wall time on the development machine with the present steps.
 
-Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 49.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``.
+Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 50.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``.

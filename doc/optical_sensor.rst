@@ -331,9 +331,9 @@ Four figures are compared with hand calculations or a second simulation at tt, 2
      - 22.76 uA, the peak of the current that the flip-flop drives into a_891_413 while a DC sweep forces the node down from 1.8 V with CLK 0 (``slave_hold.sp``)
      - 1.005
    * - SN capacitance added by the enlarged inverter of ``inverter_gates_enlarged.patch`` (``doc/optical_sensor_fault_sizing.csv`` less ``doc/optical_sensor_characterisation.csv``)
-     - 24.33 fF
-     - 21.46 fF, the whole Cox over the area that MP gains and 0.193 of Cox over the area that MN gains, in depletion at SN = 0 V (section 11)
-     - 1.134
+     - 23.73 fF
+     - 20.72 fF, the whole Cox over the area that MP gains and 0.193 of Cox over the area that MN gains, in depletion at SN = 0 V (section 11)
+     - 1.145
 
 The threshold is 11 % above the charge alone because MS carries part of the photocurrent. The 10.1 ns counts the charge of the two 100 ps edges.
 
@@ -360,9 +360,9 @@ Three faults of the specification are planted in a copy of the project by ``sign
      - Build
      - Caught by
    * - inverter_gates_enlarged
-     - MNa, MNb and MP from 0.42/0.15 um to 0.65/3.0 um in the schematic, the committed netlist and ``sizes.toml``; the generator's site bound raised to 32
+     - MNa, MNb and MP from 0.42/0.15 um to 0.58/3.25 um in the schematic, the committed netlist and ``sizes.toml``; the generator's site bound raised to 32
      - GDS, LEF and netlist remade with ``make``
-     - alarm_10ns, 2.163 to 2.947 uA at the 45 points, every one over the 2 uA limit
+     - alarm_10ns, 2.205 to 2.891 uA at the 45 points, every one over the 2 uA limit
    * - sensing_node_shorted
      - the generator extends SN's li1 strap from the MD drain down to the VGND rail
      - the generator rerun
@@ -374,10 +374,10 @@ Three faults of the specification are planted in a copy of the project by ``sign
 
 The patched layouts of the two layout faults are clean in DRC (``signoff run --only drc`` on a patched copy), so LVS alone catches them. The pulse, dark and noise benches inject their photocurrent at the SN net, not at the MS source diffusion, so an opened photodiode leaves every row of the specification met. Only LVS, and later the fault map, which injects at the diffusion itself, can see it.
 
-The enlarged gates keep LVS matched and make only the circuit worse. The added gate capacitance on SN raises the 10 ns threshold, which is set by the charge that lifts SN to the trip point. The gate length was found by simulation. Every inverter finger is drawn at 0.65 um, the widest nmos that the row holds below the gate contacts, and the common gate length is stepped by 0.25 um from 0.5 to 4.0 um. At each step ``make fault-sizing`` (``benches/optical_sensor/fault_sizing.py``) applies the patch to a copy, sets the step's sizes, runs the generator and ``signoff extract``, and runs ``pulse.sp`` at every process corner (kit corners without the res and cap corners), temperature and supply, 675 ngspice runs in 49 CPU minutes. The chosen length is the smallest at which the least 10 ns threshold over the 45 points is above 2 uA by more than the 2 % bracket of the search, because the bench prints the upper end of its bracket. At 2.75 um the least threshold prints as 2.002 uA (sf, -40 C, 1.62 V), so the threshold there may lie below the limit. At 3.0 um it is 2.163 uA, so that length was chosen. The steps are summarised below (``doc/optical_sensor_fault_sizing.csv`` holds every figure).
+The enlarged gates keep LVS matched and make only the circuit worse. The patched cell is clean in DRC and its LEF in the lef check (``signoff run --only lvs,drc,lef`` on a patched copy with its LEF rebuilt). The added gate capacitance on SN raises the 10 ns threshold, which is set by the charge that lifts SN to the trip point. The gate length was found by simulation. Every inverter finger is drawn at 0.58 um, the widest that keeps one contact row. From 0.59 um a second row runs li1 within li.3 (0.17 um) of a rail or a gate contact pad, which the generator refuses. The common gate length is stepped by 0.25 um from 0.5 to 4.0 um. At each step ``make fault-sizing`` (``benches/optical_sensor/fault_sizing.py``) applies the patch to a copy, sets the step's sizes, runs the generator and ``signoff extract``, and runs ``pulse.sp`` at every process corner (kit corners without the res and cap corners), temperature and supply, 675 ngspice runs in 50 CPU minutes. The chosen length is the smallest at which the least 10 ns threshold over the 45 points is above 2 uA by more than the 2 % bracket of the search, because the bench prints the upper end of its bracket. At 3.0 um the least threshold prints as 2.002 uA (sf, -40 C, 1.62 V), so the threshold there may lie below the limit. At 3.25 um it is 2.205 uA, so that length was chosen. The steps are summarised below (``doc/optical_sensor_fault_sizing.csv`` holds every figure).
 
 .. include:: optical_sensor_fault_sizing.rst
 
-The least threshold is at sf, -40 C, 1.62 V at every step. The cell of the fault is 24 sites wide, so it would fail the width row as well, which the faults check does not run for this entry. ``signoff run`` gave the same least figure as ``make fault-sizing`` (2.1626 uA), with the res and cap corners at ss and ff.
+The least threshold is at sf, -40 C, 1.62 V at every step. The cell of the fault is 24 sites wide, so it would fail the width row as well, which the faults check does not run for this entry. ``signoff run`` gave the same least figure as ``make fault-sizing`` (2.2048 uA), with the res and cap corners at ss and ff.
 
-The added capacitance is compared with a hand calculation at tt, 27 C, 1.8 V by ``make hand-check`` (section 9). MP is inverted while SN is near ground, so its added gate area (1.887 um2) counts with the whole oxide capacitance of the pfet_01v8 bin, 8.163 fF/um2 (toxe 4.23 nm). MN is then in depletion, where its gate sees Cox in series with the depletion layer. With BSIM4's long-channel depletion charge and the nfet_01v8 bin's k1 = 0.309 and vth0 = 0.480 V, the flat band is at -0.62 V and the fraction at SN = 0 V is 1 / sqrt(1 + 4 x 0.62 / 0.309^2) = 0.193 of Cox, 8.325 fF/um2, over the 3.774 um2 that MN gains. That is 21.46 fF against the 24.33 fF by which the sense capacitance of the patched extracted cell (``make fault-sizing``) exceeds the good cell's (``make characterise``), a ratio of 1.134. The rest is the weak-inversion charge that the model already gives MN below its threshold, the overlap of the wider fingers and the longer wiring of the wider cell. The plan's "about a third" for MN is the fraction over the ramp towards the trip point, not at its foot, where the pulse bench measures.
+The added capacitance is compared with a hand calculation at tt, 27 C, 1.8 V by ``make hand-check`` (section 9). MP is inverted while SN is near ground, so its added gate area (1.822 um2) counts with the whole oxide capacitance of the pfet_01v8 bin, 8.163 fF/um2 (toxe 4.23 nm). MN is then in depletion, where its gate sees Cox in series with the depletion layer. With BSIM4's long-channel depletion charge and the nfet_01v8 bin's k1 = 0.309 and vth0 = 0.480 V, the flat band is at -0.62 V and the fraction at SN = 0 V is 1 / sqrt(1 + 4 x 0.62 / 0.309^2) = 0.193 of Cox, 8.325 fF/um2, over the 3.644 um2 that MN gains. That is 20.72 fF against the 23.73 fF by which the sense capacitance of the patched extracted cell (``make fault-sizing``) exceeds the good cell's (``make characterise``), a ratio of 1.145. The rest is the weak-inversion charge that the model already gives MN below its threshold, the overlap of the wider fingers and the longer wiring of the wider cell. The plan's "about a third" for MN is the fraction over the ramp towards the trip point, not at its foot, where the pulse bench measures.

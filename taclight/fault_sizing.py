@@ -12,9 +12,10 @@ from taclight.datasheet import list_table
 ROOT = Path(__file__).resolve().parents[1]
 PULSE_DECK = ROOT / "benches" / "optical_sensor" / "pulse.sp"
 
-# Every inverter finger (MNa, MNb, MP) at the widest nmos that the row holds,
-# and one gate length for all three, as the shared gate needs
-WIDTH_UM = 0.65
+# Every inverter finger (MNa, MNb, MP) at 0.58 um, the widest that keeps one
+# contact row, whose li1 the generator holds clear of the rails and gate
+# contacts; one gate length for all three, as the shared gate needs
+WIDTH_UM = 0.58
 LENGTHS_UM = tuple(0.5 + 0.25 * k for k in range(15))
 INVERTER = ("XMNa", "XMNb", "XMP")
 LIMIT_UA = 2.0

@@ -48,10 +48,10 @@ def steps(least_by_length):
 
 def test_resize_sets_every_inverter_finger(root):
     sizes, text = fs.resize(SIZES, netlist(root), 2.25)
-    assert "[MN]\nw       = 650\nl       = 2250\nfingers = 2" in sizes and "[MP]\nw = 650\nl = 2250" in sizes
+    assert "[MN]\nw       = 580\nl       = 2250\nfingers = 2" in sizes and "[MP]\nw = 580\nl = 2250" in sizes
     assert "[MD]\nw = 420\nl = 150" in sizes
     for device in fs.INVERTER:
-        assert f"\n{device} " in text and text.split(f"\n{device} ")[1].split("\n")[0].count("L=2.25 W=0.65") == 1
+        assert f"\n{device} " in text and text.split(f"\n{device} ")[1].split("\n")[0].count("L=2.25 W=0.58") == 1
     assert "XMD SN EN_B VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42" in text
 
 
@@ -63,7 +63,7 @@ def test_resize_without_a_device_fails(root):
 
 
 def test_gate_areas_of_a_step():
-    assert fs.gate_areas(3.0) == pytest.approx((3.9, 1.95))
+    assert fs.gate_areas(3.0) == pytest.approx((3.48, 1.74))
 
 
 # -----------------------------------------------------------------------------
