@@ -4,6 +4,8 @@
 # =============================================================================
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 from taclight import bench
@@ -45,6 +47,23 @@ def resize(sizes_text, netlist_text, length):
     if found != len(INVERTER):
         raise SizingError(f"netlist: {found} of the inverter devices {', '.join(INVERTER)} found")
     return sizes, netlist
+
+
+def patched_copy(patch, parts, folder, root=ROOT):
+    """Copy the named parts of the project into folder and apply a test-bug patch there."""
+    folder = Path(folder)
+    for part in parts:
+        if (folder / part).exists():
+            shutil.rmtree(folder / part)
+        shutil.copytree(Path(root) / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
+    try:
+        done = subprocess.run(["patch", "-p1", "--quiet", "-i", str(Path(patch).resolve())], cwd=folder,
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SizingError("patch is not on PATH") from None
+    if done.returncode:
+        raise SizingError(f"{Path(patch).name} does not apply: {(done.stdout + done.stderr).strip()}")
+    return folder
 
 
 def gate_areas(length):

@@ -7,8 +7,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -196,18 +194,12 @@ def gate_areas(path):
 
 def patched_netlist(patch, cell_folder, out):
     """The cell's netlist with a test-bug patch applied to a copy of its folder."""
-    copy = Path(out) / "cells" / Path(cell_folder).name
-    if copy.exists():
-        shutil.rmtree(copy)
-    shutil.copytree(cell_folder, copy)
+    part = Path(cell_folder).relative_to(ROOT)
     try:
-        done = subprocess.run(["patch", "-p1", "--quiet", "-i", str(Path(patch).resolve())], cwd=out,
-                              capture_output=True, text=True)
-    except FileNotFoundError:
-        raise HandCheckError("patch is not on PATH") from None
-    if done.returncode:
-        raise HandCheckError(f"{patch} does not apply: {(done.stdout + done.stderr).strip()}")
-    return copy / f"{copy.name}.spice"
+        fault_sizing.patched_copy(patch, [part], out)
+    except fault_sizing.SizingError as error:
+        raise HandCheckError(str(error)) from None
+    return Path(out) / part / f"{part.name}.spice"
 
 
 # -----------------------------------------------------------------------------

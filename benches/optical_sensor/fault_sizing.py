@@ -36,12 +36,7 @@ def build(folder, length, python):
     """Patched copy of the project in folder, built and extracted at one step; its cell sites."""
     if folder.exists():
         shutil.rmtree(folder)
-    for part in COPIED:
-        shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
-    patched = subprocess.run(["patch", "-p1", "--quiet", "-i", str(PATCH)], cwd=folder,
-                             capture_output=True, text=True)
-    if patched.returncode:
-        raise sizing.SizingError(f"{PATCH.name} does not apply: {(patched.stdout + patched.stderr).strip()}")
+    sizing.patched_copy(PATCH, COPIED, folder, ROOT)
 
     cell = folder / "cells" / "optical_sensor"
     sizes, netlist = sizing.resize((cell / "sizes.toml").read_text(),
