@@ -29,7 +29,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -117,7 +117,7 @@ datasheet: $(VENV)/ready
 
 # every step runs, so that one failure still shows the others; each prints its time
 test:
-	@status=0; for target in all pytest own-checks signoff; do \
+	@status=0; for target in all pytest laser own-checks signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$target || status=1; \
 	    echo "== make $$target: $$(( $$(date +%s) - start )) s"; \
@@ -126,6 +126,18 @@ test:
 pytest: $(VENV)/ready build/extracted/photodiode.spice build/extracted/optical_sensor.spice \
         build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 	$(PYTHON) -m pytest -q tests
+
+# single-spot laser benches on the extracted sensor and dfxtp_1, tt, 27 C, 1.8 V
+LASER_INPUTS = $(VENV)/ready build/gds/optical_sensor.gds build/extracted/optical_sensor.spice \
+               build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+
+laser: build/laser/alarm_spot.txt build/laser/flip_spot.txt
+	@cat $^
+
+build/laser/%.txt: benches/laser/%.py $(LASER_INPUTS) $(wildcard taclight/laser/*.py)
+	mkdir -p $(@D)
+	$(PYTHON) $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	mv $@.part $@
 
 own-checks: size-check guard-check diode-check junction-check hand-check
 
@@ -161,9 +173,10 @@ diode-check: build/extracted/photodiode.spice
 junction-check: build/extracted/photodiode.spice
 	$(PYTHON) -m taclight.checks.junction_cap
 
-# 10 ns threshold, sense capacitance and least flip current of the characterisation tables against
-# hand calculations and second simulations
-hand-check: build/extracted/optical_sensor.spice build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+# 10 ns threshold, sense capacitance and least flip current of the characterisation tables, and the
+# laser benches, against hand calculations and second simulations
+hand-check: build/extracted/optical_sensor.spice build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
+            build/laser/alarm_spot.txt
 	$(PYTHON) -m taclight.hand_checks
 
 signoff:

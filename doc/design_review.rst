@@ -32,13 +32,13 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - A fault-map spot on a junction held at 0 V (MD's drain on SN, an n+ drain of dfxtp_1 at logic 0). The node equation has no solution and ngspice stops with "timestep too small".
      - g takes max(V, 0) and is continuous and never zero. The junction's own diode clamps forward bias.
-     - Unit test of g at +1 mV and -1 mV, and a fault-map run over a spot on MD's drain that must finish (not built yet)
+     - ``tests/test_laser_model.py`` checks g at +1 mV and -1 mV (0.649545 and 0.649351). ``tests/test_laser_deck.py`` runs an alarm search with the spot on MD's drain on SN, which must finish. The fault map's run over that spot is not built yet.
    * - D2
      - Searches that cannot bracket leave the flip-flop row and the map without a figure.
      - S
      - Row 3 at every corner. About half of the 80 junction and state pairs of dfxtp_1 can never change Q. A 1 to 20 uA pulse on slave node a_891_413 with Q = 0 left Q at 4.7 nV.
      - Every search has a ceiling (1 mA a junction for the flip-flop, 10 times the spot's flip strength for the alarm), and no flip below it is a recorded result. Only pairs that push the node towards the other rail are searched. A run fails if no pair flips, if the p+ junction on a_891_413 with Q = 0 does not flip, or if a simulation errors.
-     - ``benches/optical_sensor/flipflop.sp`` searches every pair that pushes its node towards the other rail up to 1 mA and prints no flip below it as a result. ``tests/test_flipflop.py`` runs it on ideal stand-ins: pairs that never flip, a pair that must flip and does, and three runs that must fail (nothing flips, the slave pair does not flip, a transient stops). At tt, 27 C, 1.8 V, 21 of the 36 searched pairs of the real flip-flop never flip (doc/optical_sensor.rst section 7).
+     - ``benches/optical_sensor/flipflop.sp`` searches every pair that pushes its node towards the other rail up to 1 mA and prints no flip below it as a result. ``tests/test_flipflop.py`` runs it on ideal stand-ins: pairs that never flip, a pair that must flip and does, and three runs that must fail (nothing flips, the slave pair does not flip, a transient stops). At tt, 27 C, 1.8 V, 21 of the 36 searched pairs of the real flip-flop never flip (doc/optical_sensor.rst section 7). The laser searches have the same kind of ceiling (1 mA in the spot's largest junction). ``tests/test_laser_deck.py`` runs a flip search at the photodiode that never reaches it and the spot on the p+ drain of a_891_413 with CLK 0 and Q 0, which must flip and does, and ``benches/laser/flip_spot.py`` fails if that spot does not flip (doc/laser_model.rst section 7). The fault map's run where nothing flips is not built yet.
    * - D3
      - The dark state is set by the gmin of ngspice, not by the devices.
      - S
@@ -164,19 +164,25 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - dfxtp_1 at ff, 1.98 V and sf, 1.62 V, both at -40 C. Newton fails at almost every point of a .dc sweep of the junction current, and .dc reports flips that no transient confirms.
      - Every flip current comes from transients: a screening of every pair at 2 % below the least flip found so far, bisection of the pairs that flip there, and a confirmation at plus and minus 2 %. Flip is Q still changed 30 ns after the pulse.
-     - The flip-flop bench at every corner, temperature and supply in ``signoff run``. Its transient form costs 11.4 CPU seconds a run (section 4). The one .dc that remains, ``slave_hold.sp`` of the hand check, runs at tt, 27 C only.
+     - The flip-flop bench at every corner, temperature and supply in ``signoff run``. Its transient form costs 11.4 CPU seconds a run (section 4). The one .dc that remains, ``slave_hold.sp`` of the hand check, runs at tt, 27 C only. The laser's flip searches are transients too, each found flip confirmed at 2 % above and below (``benches/laser/flip_spot.py``).
    * - D24
      - The kit's flip-flop netlist has no junctions.
      - M
      - The kit's SPICE netlist of dfxtp_1 gives no drain areas, so no junction diode or capacitance, and a struck node is driven past the rail.
      - The benches use the flip-flop that signoff extracts from the kit's layout, with areas and the same net names. signoff supplies it to the flip-flop bench, and ``make pytest``, ``make hand-check`` and ``make flipflop-table`` write it to ``build/extracted/sky130_fd_sc_hd__dfxtp_1.spice`` (``signoff extract``) for own runs.
-     - ``tests/test_flipflop.py`` requires a current source on every source and drain net of that netlist for each diffusion type on it. The fault map's junction test is not built yet.
+     - ``tests/test_flipflop.py`` requires a current source on every source and drain net of that netlist for each diffusion type on it. The laser model's decks use the same netlist, and ``tests/test_laser_junctions.py`` requires both junctions of every transistor of the kit's netlist of dfxtp_1 in the junction map, with the kit's net names.
    * - D29
      - The photodiode area was chosen after the sizes that depend on it.
      - S
      - Each square micrometre of MS source adds capacitance to SN and raises the 10 ns threshold, so a change after the fault map would reopen rows 1 to 4 and the planted gate fault. The finding says about 1 fF per um2; the sizing study measured about 0.6 fF per um2 at the dark point (``tests/misses.md``).
      - The sizing study fixed the area at 1.0 um2 with the other sizes, before the planted faults and the fault map (doc/optical_sensor.rst section 4).
      - The sizing study's table. The enlarged-gate fault was sized on the cell with that area (section 11 of the datasheet).
+   * - D30
+     - The map's pulse contradicted the model.
+     - M
+     - The laser order gave 100 ps edges and the plan 1 ns edges and a 1 ns tail, which adds charge at 10 ns and moves the protected distance.
+     - The map's sources use the plan's P(t) (a 1 ns rise, the flat width, a 1 ns exponential tail), and the specification's benches keep 100 ps edges.
+     - ``tests/test_laser_model.py`` checks the charge of P(t) at 10 ns against 11.5 ns by hand, and ngspice's integral of the PWL source that the decks write against the same value within 0.2 %. That is 14 % more charge than the pulse bench's 10.1 ns at 10 ns (doc/laser_model.rst section 3).
    * - D31
      - Layout faults without a build catch nothing.
      - M
@@ -189,7 +195,9 @@ Coverage status
 
 The optical sensor has its schematic, layout, LEF, Verilog model, the pulse, dark, recovery, noise and flip-flop benches, and its datasheet (doc/optical_sensor.rst). ``signoff run signoff/optical_sensor.toml`` passes drc, lvs, pex, lef, rebuilt, the lock and the faults check (inverter_gates_enlarged, sensing_node_shorted and photodiode_opened, each caught), and meets alarm_100ns, alarm_10ns, flip_ratio, flip_ratio_10ns, dark_margin, dark_margin_mismatch, noise_ratio, noise_calibration, dark_noisy and width on the extracted netlist at every corner, temperature and supply where the specification sets them. Its run ends SIGNOFF OPEN on the reset policy row, whose monitor is not built yet, and on the height row, whose pending reason starts with 'tool:'. The seven primitive test cells pass DRC, LVS, extraction and the three rows of ``signoff/primitives.limits.toml`` in ``signoff run signoff/primitives.toml``, and the planted fault "guard ring deleted" is caught there by the own guard-ring check (architecture section 11).
 
-Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29 and D31 are covered by the tests and rows named above, D5 for the sensor's benches, and D18, whose figures came from libs.tech/ngspice, did not reproduce on libs.tech/combined. D1, D5 for the monitor, D6 to D8, D14 to D17 and D20 to D22 wait for the parts not built yet (laser model, fault map, monitor and reset policy). D25 to D28, D30 and D32 to D45 have no row in this table yet. The review cases of issue 7 are D13 to D17.
+The laser model (doc/laser_model.rst) has its spot profile, junction map, decks and two single-spot benches, which ``make laser`` runs in ``make test``.
+
+Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29, D30 and D31 are covered by the tests and rows named above, D5 for the sensor's benches, and D18, whose figures came from libs.tech/ngspice, did not reproduce on libs.tech/combined. D1 is covered for single spots, and its fault-map run waits for the map. D5 for the monitor, D6 to D8, D14 to D17 and D20 to D22 wait for the parts not built yet (fault map, monitor and reset policy). D25 to D28 and D32 to D45 have no row in this table yet. The review cases of issue 7 are D13 to D17.
 
 CPU budget per bench
 ====================
@@ -240,6 +248,10 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
      - 20 samples at -40 and 125 C, each with its own trim at 27 C
      - 10 min
      - not measured yet
+   * - laser single-spot benches (``make laser``)
+     - two searches at two widths, 52 transients
+     - none in the plan
+     - 31.6 s (18.8 s of wall time in four ngspice processes)
    * - own layout checks
      - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (three ``signoff extract`` and four ngspice runs)
      - none in the plan

@@ -134,7 +134,9 @@ def run(deck_text, folder, names):
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     if result.returncode != 0:
-        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
+        reported = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
+        detail = f" ({reported[0]})" if reported else ""
+        raise BenchError(f"{folder}: ngspice exited with {result.returncode}{detail}")
     try:
         return require(read_figures(output), names)
     except BenchError as error:

@@ -11,6 +11,9 @@ import sys
 from pathlib import Path
 
 from taclight import bench, fault_sizing
+from taclight.laser import deck as laser_deck
+from taclight.laser import junctions as laser_junctions
+from taclight.laser import model as laser_model
 from taclight.checks.netlist import NetlistError, logical_lines, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +21,8 @@ TOLERANCE = 0.30
 POINT = ("tt", 27, 1.8)
 EDGE_NS = 0.1
 WEAKEST = "in_a_891_413 CLK 0 Q 1"
+KNOWN_FLIP = ("ip_a_891_413", 0, 0)
+SECOND_SIMULATION = 0.10
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # Constants at 27 C, SI; ni is BSIM4's
@@ -203,6 +208,54 @@ def patched_netlist(patch, cell_folder, out):
 
 
 # -----------------------------------------------------------------------------
+# Laser model
+# -----------------------------------------------------------------------------
+
+def bench_figures(path, names):
+    """Figures of a saved bench output, failing on a missing file or figure."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandCheckError(f"{path}: bench output not found")
+    try:
+        return bench.require(bench.read_figures(path.read_text()), names)
+    except bench.BenchError as error:
+        raise HandCheckError(f"{path}: {error}") from None
+
+
+def pair_flip(table, junction, clk, q, path="table"):
+    """100 ns flip current of one junction and held state from the every-pair table, in uA."""
+    found = set()
+    for row in table:
+        try:
+            if row["junction"] == junction and int(row["clk"]) == clk and int(row["q"]) == q:
+                found.add(float(row["flip_100ns_ua"]))
+        except (KeyError, TypeError, ValueError):
+            raise HandCheckError(f"{path}: garbled row {row}") from None
+    if len(found) != 1:
+        raise HandCheckError(f"{path}: {len(found)} different flip currents for {junction} CLK {clk} Q {q}")
+    return found.pop()
+
+
+def single_junction_flip(root, out, net="a_891_413", clk=0, q=0, width=100e-9):
+    """Laser flip current with the spot's source on one p+ drain alone and g held at 1, in uA."""
+    cells = laser_deck.row(root)
+    (_, drain), = laser_deck.find(cells, laser_junctions.FLIPFLOP, net, "p")
+    x0, y0 = drain.centre()
+    weight = drain.weight(x0, y0)
+    ceiling = laser_model.ceiling([weight])
+    body = laser_deck.circuit(cells, x0, y0, ceiling, width, clk, q,
+                              only={(laser_junctions.FLIPFLOP, drain.name)}, bias=False)
+    text = (laser_deck.title(f"laser flip on {net} alone") + body
+            + laser_deck.search_control("flip", ceiling, [width], q))
+    tag = laser_deck.width_tag(width)
+    figures = bench.run(bench.compose(text, laser_deck.netlists(cells), *POINT), out,
+                        [f"flip_s_{tag}", f"flip_reached_{tag}"])
+    if figures[f"flip_reached_{tag}"] != 1:
+        raise HandCheckError(f"the p+ drain on {net} alone did not flip Q below the ceiling")
+    return figures[f"flip_s_{tag}"] * weight * 1e6
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -217,6 +270,8 @@ def main(argv=None):
     parser.add_argument("--fault-table", default=ROOT / "doc" / "optical_sensor_fault_sizing.csv", type=Path)
     parser.add_argument("--fault-patch", default=ROOT / "tests" / "faults" / "inverter_gates_enlarged.patch",
                         type=Path)
+    parser.add_argument("--pairs-table", default=ROOT / "doc" / "optical_sensor_flipflop_pairs.csv", type=Path)
+    parser.add_argument("--alarm-spot", default=ROOT / "build" / "laser" / "alarm_spot.txt", type=Path)
     parser.add_argument("--out", default=ROOT / "build" / "hand_checks", type=Path)
     args = parser.parse_args(argv)
     try:
@@ -281,7 +336,26 @@ def main(argv=None):
               f"{bad_mp - good_mp:.4g} um2 of MP and {fraction:.3f} of Cox {cox_n:.3f} fF/um2 over "
               f"{bad_mn - good_mn:.4g} um2 of MN in depletion (k1 {nfet['k1']:.3g}, vth0 {nfet['vth0']:.3g} V), "
               f"ratio {ratio:.3f}")
-    except (HandCheckError, bench.BenchError, fault_sizing.SizingError) as error:
+
+        # laser alarm strength at the photodiode against the pulse bench
+        spot = bench_figures(args.alarm_spot, ["ms_source_weight_um2", "alarm_100ns_reached", "alarm_100ns_ms_ua"])
+        if spot["alarm_100ns_reached"] != 1:
+            raise HandCheckError(f"{args.alarm_spot}: the 100 ns alarm was not reached at the photodiode")
+        ratio = agree(spot["alarm_100ns_ms_ua"], figures["threshold_100ns_ua"], "100 ns laser alarm")
+        print(f"100 ns laser alarm at the centre of the MS source at {corner}: S A_j = "
+              f"{spot['alarm_100ns_ms_ua']:.4g} uA (A_j {spot['ms_source_weight_um2']:.4g} um2, alarm_spot.py), "
+              f"{figures['threshold_100ns_ua']:.4g} uA threshold of the pulse bench, ratio {ratio:.3f}")
+
+        # laser flip on one junction against the flip-flop bench's pair
+        pairs = bench.read_table(args.pairs_table)
+        expected = pair_flip(pairs, *KNOWN_FLIP, path=args.pairs_table)
+        alone = single_junction_flip(ROOT, args.out / "laser_flip")
+        ratio = agree(alone, expected, "100 ns laser flip on one junction", SECOND_SIMULATION)
+        print(f"100 ns laser flip with the source of the p+ drain on a_891_413 alone and g = 1 "
+              f"(CLK 0, Q 0) at {corner}: S A_j = {alone:.4g} uA, {expected:.4g} uA from flipflop.sp "
+              f"({args.pairs_table.name}), ratio {ratio:.3f}")
+    except (HandCheckError, bench.BenchError, fault_sizing.SizingError, laser_deck.DeckError,
+            laser_junctions.JunctionError, laser_model.LaserError) as error:
         print(f"hand_checks: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -190,3 +190,54 @@ def test_patch_that_does_not_apply_fails(root, tmp_path, cases):
     bad.write_text("--- a/cells/optical_sensor/nokit.txt\n+++ b/cells/optical_sensor/nokit.txt\n@@ -1 +1 @@\n-a\n+b\n")
     with pytest.raises(hc.HandCheckError, match="does not apply"):
         hc.patched_netlist(bad, root / "cells" / "optical_sensor", tmp_path / "copy")
+
+
+# -----------------------------------------------------------------------------
+# Laser model
+# -----------------------------------------------------------------------------
+
+PAIRS = [{"junction": "ip_a_891_413", "clk": "0", "q": "0", "flip_100ns_ua": "94.32"},
+         {"junction": "ip_a_891_413", "clk": "1", "q": "0", "flip_100ns_ua": "none"},
+         {"junction": "in_a_891_413", "clk": "0", "q": "1", "flip_100ns_ua": "22.87"}]
+
+
+def test_pair_flip_is_read_for_its_state():
+    assert hc.pair_flip(PAIRS, "ip_a_891_413", 0, 0) == pytest.approx(94.32)
+    assert hc.pair_flip(PAIRS, "in_a_891_413", 0, 1) == pytest.approx(22.87)
+
+
+def test_pair_flip_repeated_with_one_value_passes():
+    assert hc.pair_flip(PAIRS + PAIRS[:1], "ip_a_891_413", 0, 0) == pytest.approx(94.32)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (PAIRS[1:], "0 different"),
+    (PAIRS + [dict(PAIRS[0], flip_100ns_ua="95")], "2 different"),
+    ([dict(PAIRS[0], clk="low")], "garbled"),
+    ([{"junction": "ip_a_891_413", "clk": "0", "q": "0"}], "garbled"),
+])
+def test_pair_flip_missing_doubled_or_garbled_fails(rows, message):
+    with pytest.raises(hc.HandCheckError, match=message):
+        hc.pair_flip(rows, "ip_a_891_413", 0, 0)
+
+
+def test_bench_figures_read_and_fail(tmp_path):
+    saved = tmp_path / "alarm_spot.txt"
+    saved.write_text("alarm_100ns_reached = 1\nalarm_100ns_ms_ua = 0.03668\n")
+    assert hc.bench_figures(saved, ["alarm_100ns_ms_ua"]) == {"alarm_100ns_ms_ua": 0.03668}
+    with pytest.raises(hc.HandCheckError, match="no figure ms_source_weight_um2"):
+        hc.bench_figures(saved, ["ms_source_weight_um2"])
+    with pytest.raises(hc.HandCheckError, match="not found"):
+        hc.bench_figures(tmp_path / "none.txt", ["alarm_100ns_ms_ua"])
+
+
+@pytest.mark.parametrize("measured", [0.03446 * 1.301, 0.03446 * 0.699])
+def test_laser_alarm_just_past_30_percent_fails(measured):
+    with pytest.raises(hc.HandCheckError):
+        hc.agree(measured, 0.03446, "100 ns laser alarm")
+
+
+@pytest.mark.parametrize("measured", [94.32 * 1.101, 94.32 * 0.899])
+def test_second_simulation_just_past_10_percent_fails(measured):
+    with pytest.raises(hc.HandCheckError):
+        hc.agree(measured, 94.32, "100 ns laser flip on one junction", hc.SECOND_SIMULATION)

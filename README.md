@@ -37,6 +37,15 @@ sky130_fd_sc_hd__dfxtp_1 against the alarm thresholds (`flipflop.sp`), which
 testbench of the Verilog model. In a logic simulation a strike is the task call
 `dut.light(duration_ns)`.
 
+The laser model of `taclight.laser` (`doc/laser_model.rst`) puts a current
+source on every source and drain junction of the built sensor and of
+sky130_fd_sc_hd__dfxtp_1, read from the kit's GDS, with the spot profile, bias
+factor and pulse of the LFI assessment paper's model. Its two single-spot
+benches in `benches/laser/` find the least laser strength that raises the
+alarm with the spot on the photodiode (`alarm_spot.py`) and that flips the
+flip-flop with the spot on its slave node's p+ drain (`flip_spot.py`);
+`make laser` runs both at tt, 27 C, 1.8 V and prints their figures.
+
 The layout primitives of `taclight.primitives` each have a test cell with
 its own taps, signed off by `signoff/primitives.toml` and described in
 `doc/primitives.rst`: device_row, matched_pair (common centroid),
@@ -48,7 +57,7 @@ guard_ring and photodiode.
 On a fresh machine with the tools listed below, two commands do everything:
 
     make        # builds every view of every cell into build/ and prints the cell sizes
-    make test   # everything CI runs: pytest, the own layout checks and signoff run on every configuration
+    make test   # everything CI runs: pytest, the laser benches, the own layout checks and signoff run on every configuration
 
 `make` creates a Python virtual environment in `build/venv` and installs the
 package with its dependencies from PyPI, among them laygo2 0.6.9 (pinned in
@@ -98,6 +107,7 @@ the locked specification and are never edited here.
 | taclight/export | laygo2 design to klayout.db and GDS, Magic script for LEF |
 | taclight/primitives | device row, matched pair, current mirror, tap row, guard ring, photodiode |
 | taclight/checks | own layout checks (cell size, guard ring, diode perimeter) |
+| taclight/laser | laser model: spot profile and pulse, junction map from GDS, decks and single-spot searches |
 | taclight/bench.py, hand_checks.py, datasheet.py, flipflop.py, fault_sizing.py | own ngspice runs, hand calculations of the sensor's figures, datasheet tables, the flip-flop bench's pair lines, the steps and tables of the enlarged-gate fault |
 | cells/NAME | schematic, netlist, layout generator and sizes; the sensor's symbol, LEF and Verilog |
 | benches/NAME | ngspice decks and scripts of each block's benches |
