@@ -176,7 +176,7 @@ junction-check: build/extracted/photodiode.spice
 # 10 ns threshold, sense capacitance and least flip current of the characterisation tables, and the
 # laser benches, against hand calculations and second simulations
 hand-check: build/extracted/optical_sensor.spice build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
-            build/laser/alarm_spot.txt
+            build/laser/alarm_spot.txt build/laser/flip_spot.txt
 	$(PYTHON) -m taclight.hand_checks
 
 signoff:

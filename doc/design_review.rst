@@ -38,7 +38,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - Row 3 at every corner. About half of the 80 junction and state pairs of dfxtp_1 can never change Q. A 1 to 20 uA pulse on slave node a_891_413 with Q = 0 left Q at 4.7 nV.
      - Every search has a ceiling (1 mA a junction for the flip-flop, 10 times the spot's flip strength for the alarm), and no flip below it is a recorded result. Only pairs that push the node towards the other rail are searched. A run fails if no pair flips, if the p+ junction on a_891_413 with Q = 0 does not flip, or if a simulation errors.
-     - ``benches/optical_sensor/flipflop.sp`` searches every pair that pushes its node towards the other rail up to 1 mA and prints no flip below it as a result. ``tests/test_flipflop.py`` runs it on ideal stand-ins: pairs that never flip, a pair that must flip and does, and three runs that must fail (nothing flips, the slave pair does not flip, a transient stops). At tt, 27 C, 1.8 V, 21 of the 36 searched pairs of the real flip-flop never flip (doc/optical_sensor.rst section 7). The laser searches have the same kind of ceiling (1 mA in the spot's largest junction). ``tests/test_laser_deck.py`` runs a flip search at the photodiode that never reaches it and the spot on the p+ drain of a_891_413 with CLK 0 and Q 0, which must flip and does, and ``benches/laser/flip_spot.py`` fails if that spot does not flip (doc/laser_model.rst section 7). The fault map's run where nothing flips is not built yet.
+     - ``benches/optical_sensor/flipflop.sp`` searches every pair that pushes its node towards the other rail up to 1 mA and prints no flip below it as a result. ``tests/test_flipflop.py`` runs it on ideal stand-ins: pairs that never flip, a pair that must flip and does, and three runs that must fail (nothing flips, the slave pair does not flip, a transient stops). At tt, 27 C, 1.8 V, 21 of the 36 searched pairs of the real flip-flop never flip (doc/optical_sensor.rst section 7). The laser searches have the same kind of ceiling (1 mA in the spot's largest junction). ``tests/test_laser_deck.py`` runs a flip search at the photodiode that never reaches it and the spot on the p+ drain of a_891_413 with CLK 0 and Q 0, which must flip and does, and ``make hand-check`` fails if that spot has no least flip strength in ``make laser`` (doc/laser_model.rst section 7). The fault map's run where nothing flips is not built yet.
    * - D3
      - The dark state is set by the gmin of ngspice, not by the devices.
      - S
@@ -202,7 +202,7 @@ Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29, D30 and D31 are covere
 CPU budget per bench
 ====================
 
-The CPU time allowed for each step of CI is listed below. The measured values are user plus system time from ``/usr/bin/time`` on ``make all`` (with the virtual environment already built), on ``make pytest``, on ``make own-checks``, on ``signoff run signoff/optical_sensor.toml`` and ``signoff run signoff/primitives.toml``, and on ``signoff run signoff/primitives.toml --only faults``, on the 8-core development machine. The sensor's figure covers its benches at every corner, temperature and supply of its limits file. The primitives figure includes the 125 bench runs of its three rows (45 mirror runs at the five corners, each at three temperatures and three supplies, and 40 mismatch samples each of the mirror and the pair at tt, 27 C, 1.8 V), which took 33.4 s of it when run alone (--only spec). Steps whose benches are not built yet are not measured.
+The CPU time allowed for each step of CI is listed below. The measured values are user plus system time from ``/usr/bin/time`` on ``make all`` (with the virtual environment already built), on ``make pytest``, on ``make laser``, on ``make own-checks``, on ``signoff run signoff/optical_sensor.toml`` and ``signoff run signoff/primitives.toml``, and on ``signoff run signoff/primitives.toml --only faults``, on the 8-core development machine. The sensor's figure covers its benches at every corner, temperature and supply of its limits file. The primitives figure includes the 125 bench runs of its three rows (45 mirror runs at the five corners, each at three temperatures and three supplies, and 40 mismatch samples each of the mirror and the pair at tt, 27 C, 1.8 V), which took 33.4 s of it when run alone (--only spec). Steps whose benches are not built yet are not measured.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - pytest with coarse fault map
      - about 100 spots
      - 8 min
-     - 202.4 s: unit tests, the sensor decks on ideal stand-ins (36 runs), the flip-flop deck on five stand-ins, the noise deck on the schematic and two stand-ins, the gmin test (10 dark runs) and the model testbench; no fault map yet
+     - 154.4 s: unit tests, the sensor decks on ideal stand-ins (36 runs), the flip-flop deck on five stand-ins, the noise deck on the schematic and two stand-ins, the gmin test (10 dark runs), the model testbench and the laser model's tests (17.9 s of it, five single-width searches on the extracted cells); no fault map yet
    * - signoff primitives
      - 6 cells, 45 mirror runs, 80 mismatch runs
      - 8 min
@@ -253,10 +253,10 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
      - none in the plan
      - 31.6 s (18.8 s of wall time in four ngspice processes)
    * - own layout checks
-     - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (three ``signoff extract`` and four ngspice runs)
+     - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (three ``signoff extract`` and four ngspice runs) and the laser flip on one junction (one search)
      - none in the plan
-     - 24.7 s
+     - 31.7 s
 
-The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 196 s of wall time on the development machine with the present steps.
+The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 258 s of wall time on the development machine with the present steps.
 
 Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 50.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``.

@@ -56,7 +56,7 @@ A junction that is no rectangle is split into non-overlapping rectangles, and th
 Pulse
 =====
 
-P(t) rises linearly over 1 ns from the start of the light, stays at 1 for the pulse width W and then decays with a 1 ns time constant. Its charge is W + 1.5 ns, 11.5 ns at W = 10 ns. The specification's pulse bench uses a rectangle with 100 ps edges, whose charge is W + 0.1 ns, so the laser's pulse carries 14 % more charge at 10 ns and 1.4 % more at 100 ns (finding D30 estimated about 10 % at 10 ns). The decks write P(t) as a PWL source with the tail sampled every 0.1 ns for 12 ns. ngspice integrates that source to 11.5 ns within 0.2 % (``tests/test_laser_model.py``).
+P(t) rises linearly over 1 ns from the start of the light, stays at 1 for the pulse width W and then decays with a 1 ns time constant. The exponential tail is the falling edge, with no linear fall before it, so the width is the flat top as in the specification's pulse. Its charge is W + 1.5 ns, 11.5 ns at W = 10 ns. The specification's pulse bench uses a rectangle with 100 ps edges, whose charge is W + 0.1 ns, so the laser's pulse carries 14 % more charge at 10 ns and 1.4 % more at 100 ns (finding D30 estimated about 10 % at 10 ns). The decks write P(t) as a PWL source with the tail sampled every 0.1 ns for 12 ns. ngspice integrates that source to 11.5 ns within 0.2 % (``tests/test_laser_model.py``).
 
 Junctions
 =========
@@ -131,11 +131,13 @@ The limits of a search are listed below.
      - a spot whose largest A_j is below pi c1 / 1000 = 1.133e-3 um2 is out of reach and not simulated. At its ceiling it would put more than 1 A of photocurrent into the silicon under it, a thousand times the junction ceiling, where a single Gaussian with gamma = 0 no longer stands for a lens's tail.
    * - not reached
      - no event at the ceiling is a recorded result, printed as EVENT_reached = 0 with the ceiling as the strength
+   * - at the floor
+     - an event already at a millionth of the ceiling is printed as EVENT_at_floor = 1 with the floor as the strength, an upper bound only, and without confirmation runs
 
 Single-spot benches
 ===================
 
-``make laser`` runs ``benches/laser/alarm_spot.py`` and ``benches/laser/flip_spot.py`` at tt, 27 C, 1.8 V on libs.tech/combined, and ``make test`` runs it. The first puts the spot on the centre of the MS source's bounding box, the second on the centre of the p+ drain on slave node a_891_413 of dfxtp_1 with CLK = 0 and Q = 0, the pair that is known to flip. The flip bench fails if that pair does not flip below its ceiling.
+``make laser`` runs ``benches/laser/alarm_spot.py`` and ``benches/laser/flip_spot.py`` at tt, 27 C, 1.8 V on libs.tech/combined, and ``make test`` runs it. The first puts the spot on the centre of the MS source's bounding box, the second on the centre of the p+ drain on slave node a_891_413 of dfxtp_1 with CLK = 0 and Q = 0, the pair that is known to flip. Both print every figure whatever the searches find, and ``make hand-check`` fails if that known pair has no least flip strength between the floor and the ceiling at either width.
 
 The figures are listed below, as printed by ``make laser``.
 
@@ -185,6 +187,43 @@ The figures are listed below, as printed by ``make laser``.
      - uA
 
 At the photodiode 98.6 % of the spot's weight over all junctions falls on the MS source. The p+ source of MP on VPWR takes 1.3 % and the rest is under 0.1 %. At the slave drain the weight is spread: 32 % on the drain itself, 32 % on the p+ drain of a_634_159 and 26 % on a_975_413, so the spot flips Q at 67.3 uA on the drain where one source on that junction alone needs 94.3 uA. The flip strength is the same at 10 and 100 ns, because the latch regenerates within the pulse.
+
+Both benches take ``--corner PROCESS,TEMP,VDD``. They were also run at the two other corners of the fault map, sf, -40 C, 1.62 V (least flip current) and fs, 125 C, 1.98 V (highest alarm threshold), as ``build/venv/bin/python benches/laser/alarm_spot.py --corner sf,-40,1.62`` and likewise, outside CI, each in its own run folder under build/laser. The figures are listed below with the pulse bench's thresholds at the same points (doc/optical_sensor_characterisation.csv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Alarm S A_j, 100 ns (uA)
+     - Pulse bench, 100 ns (uA)
+     - Alarm S A_j, 10 ns (uA)
+     - Pulse bench, 10 ns (uA)
+     - Flip S, 100 and 10 ns (uA/um2)
+     - Flip S A_j (uA)
+   * - tt, 27 C, 1.8 V
+     - 0.03668
+     - 0.03446
+     - 0.3220
+     - 0.3377
+     - 628.3
+     - 67.32
+   * - sf, -40 C, 1.62 V
+     - 0.02801
+     - 0.02578
+     - 0.2492
+     - 0.2576
+     - 748.8
+     - 80.22
+   * - fs, 125 C, 1.98 V
+     - 0.1065
+     - 0.09064
+     - 0.4511
+     - 0.4602
+     - 454.5
+     - 48.70
+
+At fs, 125 C, 1.98 V the laser needs 17 % more than the pulse bench at 100 ns, because the trip point is highest there and g falls furthest before SN reaches it.
 
 The spot on MD's drain, the spot on the MS source searched for a flip, which never reaches its ceiling, and a spot 20 um from both cells, which is out of reach for both events, are cases of ``tests/test_laser_deck.py`` (findings D1 and D2).
 

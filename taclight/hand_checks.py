@@ -222,6 +222,17 @@ def bench_figures(path, names):
         raise HandCheckError(f"{path}: {error}") from None
 
 
+def least_found(path, prefix, tags, what):
+    """Fail unless a saved search found its least strength between floor and ceiling at every width."""
+    names = [f"{prefix}_{tag}_{field}" for tag in tags for field in ("reached", "at_floor")]
+    figures = bench_figures(path, names)
+    missed = [tag for tag in tags
+              if figures[f"{prefix}_{tag}_reached"] != 1 or figures[f"{prefix}_{tag}_at_floor"] != 0]
+    if missed:
+        raise HandCheckError(f"{path}: {what} has no least strength between the floor and the ceiling "
+                             f"at {', '.join(missed)}")
+
+
 def pair_flip(table, junction, clk, q, path="table"):
     """100 ns flip current of one junction and held state from the every-pair table, in uA."""
     found = set()
@@ -272,6 +283,7 @@ def main(argv=None):
                         type=Path)
     parser.add_argument("--pairs-table", default=ROOT / "doc" / "optical_sensor_flipflop_pairs.csv", type=Path)
     parser.add_argument("--alarm-spot", default=ROOT / "build" / "laser" / "alarm_spot.txt", type=Path)
+    parser.add_argument("--flip-spot", default=ROOT / "build" / "laser" / "flip_spot.txt", type=Path)
     parser.add_argument("--out", default=ROOT / "build" / "hand_checks", type=Path)
     args = parser.parse_args(argv)
     try:
@@ -338,13 +350,16 @@ def main(argv=None):
               f"ratio {ratio:.3f}")
 
         # laser alarm strength at the photodiode against the pulse bench
-        spot = bench_figures(args.alarm_spot, ["ms_source_weight_um2", "alarm_100ns_reached", "alarm_100ns_ms_ua"])
-        if spot["alarm_100ns_reached"] != 1:
-            raise HandCheckError(f"{args.alarm_spot}: the 100 ns alarm was not reached at the photodiode")
+        least_found(args.alarm_spot, "alarm", ["100ns"], "the alarm at the photodiode")
+        spot = bench_figures(args.alarm_spot, ["ms_source_weight_um2", "alarm_100ns_ms_ua"])
         ratio = agree(spot["alarm_100ns_ms_ua"], figures["threshold_100ns_ua"], "100 ns laser alarm")
         print(f"100 ns laser alarm at the centre of the MS source at {corner}: S A_j = "
               f"{spot['alarm_100ns_ms_ua']:.4g} uA (A_j {spot['ms_source_weight_um2']:.4g} um2, alarm_spot.py), "
               f"{figures['threshold_100ns_ua']:.4g} uA threshold of the pulse bench, ratio {ratio:.3f}")
+
+        # the spot on the slave drain is the pair known to flip
+        least_found(args.flip_spot, "flip", ["100ns", "10ns"],
+                    "the spot on the p+ drain of a_891_413 with CLK 0 and Q 0, which is known to flip,")
 
         # laser flip on one junction against the flip-flop bench's pair
         pairs = bench.read_table(args.pairs_table)

@@ -241,3 +241,21 @@ def test_laser_alarm_just_past_30_percent_fails(measured):
 def test_second_simulation_just_past_10_percent_fails(measured):
     with pytest.raises(hc.HandCheckError):
         hc.agree(measured, 94.32, "100 ns laser flip on one junction", hc.SECOND_SIMULATION)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("flip_100ns_reached = 1\nflip_100ns_at_floor = 0\nflip_10ns_reached = 0\nflip_10ns_at_floor = 0\n", "at 10ns"),
+    ("flip_100ns_reached = 1\nflip_100ns_at_floor = 1\nflip_10ns_reached = 1\nflip_10ns_at_floor = 0\n", "at 100ns"),
+    ("flip_100ns_reached = 1\nflip_10ns_reached = 1\nflip_10ns_at_floor = 0\n", "no figure flip_100ns_at_floor"),
+])
+def test_known_flip_not_found_fails(tmp_path, text, message):
+    saved = tmp_path / "flip_spot.txt"
+    saved.write_text(text)
+    with pytest.raises(hc.HandCheckError, match=message):
+        hc.least_found(saved, "flip", ["100ns", "10ns"], "the known pair")
+
+
+def test_known_flip_found_passes(tmp_path):
+    saved = tmp_path / "flip_spot.txt"
+    saved.write_text("flip_100ns_reached = 1\nflip_100ns_at_floor = 0\nflip_10ns_reached = 1\nflip_10ns_at_floor = 0\n")
+    hc.least_found(saved, "flip", ["100ns", "10ns"], "the known pair")

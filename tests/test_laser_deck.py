@@ -60,11 +60,20 @@ def test_mirrored_sensor(root):
     assert min(rect[0] for rect in photodiode.rects) == pytest.approx(5.06 - 3.065)
 
 
-@pytest.mark.parametrize("width", [0.0, 10.5e-9])
+@pytest.mark.parametrize("width", [0.0, -5e-9, 10.5e-9])
 def test_bad_widths_fail(cells, width):
-    with pytest.raises((deck.DeckError, model.LaserError)):
+    with pytest.raises(deck.DeckError):
         deck.search_control("alarm", 1.0, [width])
+    with pytest.raises(deck.DeckError):
+        deck.search_control("alarm", 1.0, [10e-9, width])
+    with pytest.raises(deck.DeckError):
         deck.circuit(cells, 0.0, 0.0, 1.0, width)
+
+
+@pytest.mark.parametrize("width", [0.0, -5e-9])
+def test_model_pulse_refuses_bad_widths(width):
+    with pytest.raises(model.LaserError):
+        model.pulse_points(20e-9, width)
 
 
 def test_unknown_event_fails():
@@ -129,3 +138,27 @@ def test_second_simulation_keeps_one_source_at_unit_bias(cells):
     assert len(sources) == 1
     assert sources[0].startswith(f"Bxff_{drain.name} VPB xff.a_891_413 I = v(lsr_s)*")
     assert sources[0].endswith("*1*v(lsr_p)")
+
+
+def test_corner_argument():
+    assert spot.corner("sf,-40,1.62") == ("sf", -40.0, 1.62)
+    for text in ("nokit,27,1.8", "tt,27", "tt,warm,1.8"):
+        with pytest.raises(ValueError):
+            spot.corner(text)
+
+
+def test_event_already_at_the_floor_is_its_own_outcome(cells, tmp_path):
+    # a ceiling of 0.1 A/um2 puts the floor at 1e-7, above the alarm's 5.6e-8 at tt
+    x0, y0 = centre(cells, junctions.SENSOR, "sn", "p")
+    text = (deck.title("alarm at the floor") + deck.circuit(cells, x0, y0, 0.1, 100e-9)
+            + deck.search_control("alarm", 0.1, [100e-9]))
+    figures = bench.run(bench.compose(text, deck.netlists(cells), *spot.POINT), tmp_path,
+                        ["alarm_s_100ns", "alarm_reached_100ns", "alarm_tries_100ns"])
+    assert figures["alarm_reached_100ns"] == 2
+    assert figures["alarm_s_100ns"] == pytest.approx(1e-7)
+    assert figures["alarm_tries_100ns"] == 2
+
+
+def test_bench_folders_differ_by_corner():
+    assert spot.folder("flip_spot", ("tt", 27, 1.8)).as_posix() == "build/laser/flip_spot"
+    assert spot.folder("flip_spot", ("sf", -40.0, 1.62)).as_posix() == "build/laser/flip_spot_sf_-40_1.62"

@@ -66,11 +66,20 @@ def test_kit_names_are_read_at_run_time(flipflop):
 # -----------------------------------------------------------------------------
 
 def test_sensing_node_holds_the_ms_source_and_the_md_drain(sensor):
-    on_sn = {junction.kind: junction for junction in sensor if junction.kit_net == "SN"}
-    assert set(on_sn) == {"n", "p"}
-    assert on_sn["p"].kit_devices == ("XMS",)
-    assert on_sn["n"].kit_devices == ("XMD",)
-    assert on_sn["p"].drawn_area == pytest.approx(1.0016, rel=1e-3)
+    on_sn = sorted((junction.kind, junction.kit_devices) for junction in sensor if junction.kit_net == "SN")
+    assert on_sn == [("n", ("XMD",)), ("p", ("XMS",))]
+    (photodiode,) = [junction for junction in sensor if junction.kit_net == "SN" and junction.kind == "p"]
+    assert photodiode.drawn_area == pytest.approx(1.0016, rel=1e-3)
+
+
+def test_every_sensor_transistor_has_both_junctions(sensor, root):
+    _, devices = junctions.read_mos(root / "cells/optical_sensor/optical_sensor.spice", junctions.SENSOR)
+    assert len(devices) == 5
+    for name, kind, drain, gate, source, w, l in devices:
+        held = [junction for junction in sensor if name in junction.kit_devices]
+        assert len(held) == 2, name
+        assert sorted(junction.kit_net for junction in held) == sorted([drain, source]), name
+        assert {junction.kind for junction in held} == {"n" if kind == "NMOS" else "p"}, name
 
 
 def test_sensor_width_from_its_boundary(root):

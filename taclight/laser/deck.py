@@ -118,8 +118,7 @@ def circuit(cells, x0, y0, strength, width, clk=0, q=0, start=START_S, only=None
     only, a set of (cell, junction name), keeps the sources of those junctions
     alone, and bias=False holds g at 1; both are for second simulations.
     """
-    if width <= 0:
-        raise DeckError(f"pulse width {width} s must be positive")
+    width_tag(width)
     if clk not in (0, 1) or q not in (0, 1):
         raise DeckError(f"held state CLK {clk} Q {q} is not a logic state")
     lines = [
@@ -195,13 +194,18 @@ def search_control(event, ceiling, widths, q=0, start=START_S, ratio=RATIO):
     The bisection runs in log steps from the ceiling down to a floor a million
     times lower, until the bracket is within ratio. A flip is confirmed at
     ratio above and below. Printed for each width tag: EVENT_s_TAG (the least
-    strength, or the ceiling where it was not reached), EVENT_reached_TAG and
-    EVENT_tries_TAG.
+    strength, the ceiling where it was not reached, or the floor where the
+    event came already there), EVENT_reached_TAG (1 found, 0 not reached below
+    the ceiling, 2 already at the floor) and EVENT_tries_TAG.
     """
     if event not in EVENTS:
         raise DeckError(f"unknown event '{event}' (one of {', '.join(EVENTS)})")
     if not ceiling > 0:
         raise DeckError(f"ceiling {ceiling} must be positive")
+    if not widths:
+        raise DeckError("no pulse width to search")
+    for width in widths:
+        width_tag(width)
     lines = [
         ".control",
         "set num_threads = 1",
@@ -289,7 +293,7 @@ def search_control(event, ceiling, widths, q=0, start=START_S, ratio=RATIO):
             "        if tried = 2",
             "            if event = 1",
             "                let high  = low",
-            "                let found = 1",
+            "                let found = 2",
             "                break",
             "            end",
             "        else",
@@ -352,6 +356,8 @@ def _confirmations(tstop):
 def width_tag(width):
     """'100ns' for 100e-9."""
     nanoseconds = width * 1e9
+    if nanoseconds <= 0:
+        raise DeckError(f"pulse width {width} s must be positive")
     if abs(nanoseconds - round(nanoseconds)) > 1e-6:
         raise DeckError(f"pulse width {width} s is not a whole number of ns")
     return f"{round(nanoseconds)}ns"

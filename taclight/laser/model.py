@@ -109,7 +109,10 @@ def bias_factor(reverse_v):
 
 
 def pulse(t, start, width):
-    """P(t): a 1 ns linear rise, the flat width, then an exponential tail of 1 ns."""
+    """P(t): a 1 ns linear rise, the flat width, then an exponential tail of 1 ns.
+
+    The tail is the falling edge; there is no linear fall before it.
+    """
     if width <= 0.0:
         raise LaserError(f"pulse width {width} s must be positive")
     if t <= start:
@@ -124,6 +127,8 @@ def pulse(t, start, width):
 
 def pulse_end(start, width):
     """Time at which the flat top ends and the tail begins."""
+    if width <= 0.0:
+        raise LaserError(f"pulse width {width} s must be positive")
     return start + RISE_S + width
 
 

@@ -22,6 +22,7 @@ class Search:
     ceiling: float
     tries: int
     simulated: bool
+    at_floor: bool = False
 
 
 def _one(job):
@@ -32,10 +33,11 @@ def _one(job):
     names = [f"{event}_s_{tag}", f"{event}_reached_{tag}", f"{event}_tries_{tag}"]
     figures = bench.run(bench.compose(text, deck.netlists(cells), *corner), folder, names)
     reached = figures[names[1]]
-    if reached not in (0.0, 1.0):
-        raise bench.BenchError(f"{folder}: {names[1]} is {reached}, not 0 or 1")
-    strength = figures[names[0]] if reached == 1.0 else ceiling
-    return Search(event, width, strength, reached == 1.0, ceiling, int(figures[names[2]]), True)
+    if reached not in (0.0, 1.0, 2.0):
+        raise bench.BenchError(f"{folder}: {names[1]} is {reached}, not 0, 1 or 2")
+    strength = figures[names[0]] if reached else ceiling
+    return Search(event, width, strength, bool(reached), ceiling, int(figures[names[2]]), True,
+                  at_floor=reached == 2.0)
 
 
 def search(cells, x0, y0, event, widths, folder, clk=0, q=0, corner=POINT, workers=None):
@@ -50,6 +52,29 @@ def search(cells, x0, y0, event, widths, folder, clk=0, q=0, corner=POINT, worke
         return list(pool.map(_one, jobs))
 
 
+def corner_name(point):
+    """'sf, -40 C, 1.62 V' of a corner."""
+    process, temp, vdd = point
+    return f"{process}, {temp:g} C, {vdd:g} V"
+
+
+def folder(name, point):
+    """Run folder of a bench: build/laser/NAME at tt, 27 C, 1.8 V, a folder a corner otherwise."""
+    base = Path("build") / "laser" / name
+    if tuple(point) == POINT:
+        return base
+    process, temp, vdd = point
+    return base.with_name(f"{name}_{process}_{temp:g}_{vdd:g}")
+
+
+def corner(text):
+    """('tt', 27, 1.8) from 'tt,27,1.8'."""
+    words = text.split(",")
+    if len(words) != 3 or words[0] not in bench.PROCESSES:
+        raise ValueError(f"corner '{text}' is not PROCESS,TEMP,VDD with a kit process corner")
+    return words[0], float(words[1]), float(words[2])
+
+
 def figure_lines(prefix, results, weight, current_name):
     """'name = number' lines of a search: strength in uA/um2, reached, and the junction's current."""
     lines = [f"{prefix}_ceiling_ua_um2 = {results[0].ceiling * 1e6:.5g}"]
@@ -57,5 +82,6 @@ def figure_lines(prefix, results, weight, current_name):
         tag = deck.width_tag(result.width)
         lines += [f"{prefix}_{tag}_ua_um2 = {result.strength * 1e6:.5g}",
                   f"{prefix}_{tag}_reached = {int(result.reached)}",
+                  f"{prefix}_{tag}_at_floor = {int(result.at_floor)}",
                   f"{prefix}_{tag}_{current_name}_ua = {result.strength * weight * 1e6:.5g}"]
     return lines
