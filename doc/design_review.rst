@@ -182,7 +182,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - M
      - The laser order gave 100 ps edges and the plan 1 ns edges and a 1 ns tail, which adds charge at 10 ns and moves the protected distance.
      - The map's sources use the plan's P(t) (a 1 ns rise, the flat width, a 1 ns exponential tail), and the specification's benches keep 100 ps edges.
-     - ``tests/test_laser_model.py`` checks the charge of P(t) at 10 ns against 11.5 ns by hand, and ngspice's integral of the PWL source that the decks write against the same value within 0.2 %. That is 14 % more charge than the pulse bench's 10.1 ns at 10 ns (doc/laser_model.rst section 3).
+     - ``tests/test_laser_model.py`` checks the charge of P(t) at 10 ns against the hand value of 11.5 ns, and ngspice's integral of the PWL source that the decks write against the same value within 0.2 %. That is 14 % more charge than the pulse bench's 10.1 ns at 10 ns (doc/laser_model.rst section 3).
    * - D31
      - Layout faults without a build catch nothing.
      - M

@@ -25,15 +25,19 @@ def sensor(request):
 # Flip-flop
 # -----------------------------------------------------------------------------
 
+def assert_both_junctions(devices, junction_map):
+    for name, kind, drain, gate, source, w, l in devices:
+        held = [junction for junction in junction_map if name in junction.kit_devices]
+        assert len(held) == 2, name
+        assert sorted(junction.kit_net for junction in held) == sorted([drain, source]), name
+        assert {junction.kind for junction in held} == {"n" if kind == "NMOS" else "p"}, name
+
+
 def test_every_kit_transistor_has_both_junctions(flipflop):
     kit = junctions.kit_root()
     _, devices = junctions.read_mos(kit / junctions.KIT_SPICE, junctions.FLIPFLOP)
     assert len(devices) == 24
-    for name, kind, drain, gate, source, w, l in devices:
-        held = [junction for junction in flipflop if name in junction.kit_devices]
-        assert len(held) == 2, name
-        assert sorted(junction.kit_net for junction in held) == sorted([drain, source]), name
-        assert {junction.kind for junction in held} == {"n" if kind == "NMOS" else "p"}, name
+    assert_both_junctions(devices, flipflop)
 
 
 def test_uncontacted_series_nodes_take_their_nets_from_the_devices(flipflop):
@@ -75,11 +79,7 @@ def test_sensing_node_holds_the_ms_source_and_the_md_drain(sensor):
 def test_every_sensor_transistor_has_both_junctions(sensor, root):
     _, devices = junctions.read_mos(root / "cells/optical_sensor/optical_sensor.spice", junctions.SENSOR)
     assert len(devices) == 5
-    for name, kind, drain, gate, source, w, l in devices:
-        held = [junction for junction in sensor if name in junction.kit_devices]
-        assert len(held) == 2, name
-        assert sorted(junction.kit_net for junction in held) == sorted([drain, source]), name
-        assert {junction.kind for junction in held} == {"n" if kind == "NMOS" else "p"}, name
+    assert_both_junctions(devices, sensor)
 
 
 def test_sensor_width_from_its_boundary(root):
@@ -127,7 +127,7 @@ def test_garbled_device_line_fails(tmp_path, root):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(junctions.JunctionError, match="netlist not found"):
+    with pytest.raises(junctions.JunctionError, match="none.spice: not found"):
         junctions.read_mos(tmp_path / "none.spice", junctions.SENSOR)
 
 

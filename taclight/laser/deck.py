@@ -91,11 +91,11 @@ def find(cells, cell, net, kind):
     found = [(placed, junction) for placed in cells if placed.cell == cell
              for junction in placed.junctions if junction.net.lower() == net.lower() and junction.kind == kind]
     if not found:
-        raise DeckError(f"no {model_kind(kind)} junction on net {net} of {cell}")
+        raise DeckError(f"no {kind_name(kind)} junction on net {net} of {cell}")
     return found
 
 
-def model_kind(kind):
+def kind_name(kind):
     return junction_map.KINDS.get(kind, kind)
 
 

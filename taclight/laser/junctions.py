@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from taclight.checks.netlist import NetlistError, logical_lines, read
 from taclight.laser import model
 from taclight.tech.layers import GDS, LABEL
 
@@ -84,20 +85,10 @@ def read_mos(path, cell):
     Sizes are in um. The kit writes w=420000u under its scale of 1e-6, Magic
     writes w=0.42, so both read as 0.42.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise JunctionError(f"{path}: netlist not found")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise JunctionError(f"{path}: cannot read ({error})") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
+        lines = logical_lines(read(path))
+    except NetlistError as error:
+        raise JunctionError(str(error)) from None
 
     ports, devices, inside = None, [], False
     for line in lines:
