@@ -186,7 +186,7 @@ The figures are listed below, as printed by ``make laser``.
      - 67.32
      - uA
 
-At the photodiode 98.6 % of the spot's weight over all junctions falls on the MS source. The p+ source of MP on VPWR takes 1.3 % and the rest is under 0.1 %. At the slave drain the weight is spread: 32 % on the drain itself, 32 % on the p+ drain of a_634_159 and 26 % on a_975_413, so the spot flips Q at 67.3 uA on the drain where one source on that junction alone needs 94.3 uA. The flip strength is the same at 10 and 100 ns, because the latch regenerates within the pulse.
+The shares of the spot's weight below are sums of A_j over the 39 junctions of the row at each bench's spot, from ``taclight.laser.deck.weights``. At the photodiode 98.6 % of the spot's weight over all junctions falls on the MS source. The p+ source of MP on VPWR takes 1.3 % and the rest is under 0.1 %. At the slave drain the weight is spread: 32 % on the drain itself, 32 % on the p+ drain of a_634_159 and 26 % on a_975_413, so the spot flips Q at 67.3 uA on the drain where one source on that junction alone needs 94.3 uA. The flip strength is the same at 10 and 100 ns, because the latch regenerates within the pulse.
 
 Both benches take ``--corner PROCESS,TEMP,VDD``. They were also run at the two other corners of the fault map, sf, -40 C, 1.62 V (least flip current) and fs, 125 C, 1.98 V (highest alarm threshold), as ``build/venv/bin/python benches/laser/alarm_spot.py --corner sf,-40,1.62`` and likewise, outside CI, each in its own run folder under build/laser. The figures are listed below with the pulse bench's thresholds at the same points (doc/optical_sensor_characterisation.csv).
 

@@ -243,7 +243,6 @@ def search_control(event, ceiling, widths, q=0, start=START_S, ratio=RATIO):
             "let high  = ceiling",
             "let found = 0",
             "let tried = 0",
-            "let pass  = 0",
             f"while tried < {MAX_TRIES}",
             "    alter vlsr_s dc = $&amp",
             f"    tran 10p $&tstop 0 {step}",

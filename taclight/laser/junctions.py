@@ -207,8 +207,7 @@ def _layout_devices(layout, l2n, regions):
     gates = []
     gate_region = (regions["diff"] & regions["poly"]).merged()
     for gate in gate_region.each():
-        single = kdb.Region(gate)
-        edges = single.edges()
+        edges = kdb.Region(gate).edges()
         sides = []
         for index, (kind, polygon, _) in enumerate(junctions):
             shared = (edges & kdb.Region(polygon).edges()).length()
