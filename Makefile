@@ -29,7 +29,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser coarse-map fault-map fault-map-benchmark own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -107,6 +107,30 @@ flipflop-table: $(VENV)/ready build/extracted/optical_sensor.spice build/extract
 fault-sizing: $(VENV)/ready
 	$(PYTHON) benches/optical_sensor/fault_sizing.py
 
+# laser fault map: 0.25 um grid at tt, 1 um grids at the least-flip and highest-threshold corners,
+# each at 100, 10 and 5 ns, with the pictures of doc/fault_map.rst (about 90 CPU minutes)
+MAP_RUN = $(PYTHON) benches/fault_map/fault_map.py --widths 100,10,5 --command "make fault-map"
+MAP_PLOT = $(PYTHON) -m taclight.laser.map_plot
+
+fault-map: $(MAP_INPUTS)
+	mkdir -p doc/figures
+	$(MAP_RUN) --step 0.25 --out build/fault_map/tt_025um --table doc/fault_map_tt.csv
+	$(MAP_RUN) --step 1 --corner sf,-40,1.62 --out build/fault_map/sf_1um --table doc/fault_map_sf.csv
+	$(MAP_RUN) --step 1 --corner fs,125,1.98 --out build/fault_map/fs_1um --table doc/fault_map_fs.csv
+	$(MAP_PLOT) doc/fault_map_tt.csv --out-dir doc/figures --prefix fault_map_tt \
+	    --command "make fault-map (tt, 27 C, 1.8 V, 0.25 um grid)"
+	$(MAP_PLOT) doc/fault_map_sf.csv --out-dir doc/figures --prefix fault_map_sf \
+	    --command "make fault-map (sf, -40 C, 1.62 V, 1 um grid)"
+	$(MAP_PLOT) doc/fault_map_fs.csv --out-dir doc/figures --prefix fault_map_fs \
+	    --command "make fault-map (fs, 125 C, 1.98 V, 1 um grid)"
+
+# six spots in batches and one ngspice process a transient (about 15 CPU minutes)
+fault-map-benchmark: $(MAP_INPUTS)
+	$(PYTHON) benches/fault_map/benchmark.py --out build/fault_map/benchmark > doc/fault_map_benchmark.txt.part \
+	    || { cat doc/fault_map_benchmark.txt.part; rm -f doc/fault_map_benchmark.txt.part; exit 1; }
+	mv doc/fault_map_benchmark.txt.part doc/fault_map_benchmark.txt
+	@cat doc/fault_map_benchmark.txt
+
 # specification table of the datasheet, from the last signoff run
 datasheet: $(VENV)/ready
 	$(PYTHON) -m taclight.datasheet signoff/optical_sensor.toml doc/optical_sensor_rows.rst
@@ -117,7 +141,7 @@ datasheet: $(VENV)/ready
 
 # every step runs, so that one failure still shows the others; each prints its time
 test:
-	@status=0; for target in all pytest laser own-checks signoff; do \
+	@status=0; for target in all pytest laser coarse-map own-checks signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$target || status=1; \
 	    echo "== make $$target: $$(( $$(date +%s) - start )) s"; \
@@ -137,6 +161,19 @@ laser: build/laser/alarm_spot.txt build/laser/flip_spot.txt
 build/laser/%.txt: benches/laser/%.py $(LASER_INPUTS) $(wildcard taclight/laser/*.py)
 	mkdir -p $(@D)
 	$(PYTHON) $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+# laser fault map on a 1 um grid, tt, 27 C, 1.8 V, 100 and 10 ns
+MAP_INPUTS = $(LASER_INPUTS) $(wildcard taclight/laser/*.py) doc/optical_sensor_flipflop_pairs.csv \
+             doc/optical_sensor_flipflop.csv doc/optical_sensor_characterisation.csv
+
+coarse-map: build/fault_map/tt_1um.txt
+	@cat $<
+
+build/fault_map/tt_1um.txt: benches/fault_map/fault_map.py $(MAP_INPUTS)
+	mkdir -p $(@D)
+	$(PYTHON) $< --out build/fault_map/tt_1um --table build/fault_map/tt_1um.csv > $@.part \
+	    || { cat $@.part; rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 own-checks: size-check guard-check diode-check junction-check hand-check

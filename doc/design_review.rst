@@ -32,13 +32,13 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - A fault-map spot on a junction held at 0 V (MD's drain on SN, an n+ drain of dfxtp_1 at logic 0). The node equation has no solution and ngspice stops with "timestep too small".
      - g takes max(V, 0) and is continuous and never zero. The junction's own diode clamps forward bias.
-     - ``tests/test_laser_model.py`` checks g at +1 mV and -1 mV (0.649545 and 0.649351). ``tests/test_laser_deck.py`` runs an alarm search with the spot on MD's drain on SN, which must finish. The fault map's run over that spot is not built yet.
+     - ``tests/test_laser_model.py`` checks g at +1 mV and -1 mV (0.649545 and 0.649351). ``tests/test_laser_deck.py`` runs an alarm search with the spot on MD's drain on SN, which must finish, and ``tests/test_fault_map_runs.py`` runs the fault map's runner over the centroid of that drain, whose searches must all finish.
    * - D2
      - Searches that cannot bracket leave the flip-flop row and the map without a figure.
      - S
      - Row 3 at every corner. About half of the 80 junction and state pairs of dfxtp_1 can never change Q. A 1 to 20 uA pulse on slave node a_891_413 with Q = 0 left Q at 4.7 nV.
      - Every search has a ceiling (1 mA a junction for the flip-flop, 10 times the spot's flip strength for the alarm), and no flip below it is a recorded result. Only pairs that push the node towards the other rail are searched. A run fails if no pair flips, if the p+ junction on a_891_413 with Q = 0 does not flip, or if a simulation errors.
-     - ``benches/optical_sensor/flipflop.sp`` searches every pair that pushes its node towards the other rail up to 1 mA and prints no flip below it as a result. ``tests/test_flipflop.py`` runs it on ideal stand-ins: pairs that never flip, a pair that must flip and does, and three runs that must fail (nothing flips, the slave pair does not flip, a transient stops). At tt, 27 C, 1.8 V, 21 of the 36 searched pairs of the real flip-flop never flip (doc/optical_sensor.rst section 7). The laser searches have the same kind of ceiling (1 mA in the spot's largest junction). ``tests/test_laser_deck.py`` runs a flip search at the photodiode that never reaches it and the spot on the p+ drain of a_891_413 with CLK 0 and Q 0, which must flip and does, and ``make hand-check`` fails if that spot has no least flip strength in ``make laser`` (doc/laser_model.rst section 7). The fault map's run where nothing flips is not built yet.
+     - ``benches/optical_sensor/flipflop.sp`` searches every pair that pushes its node towards the other rail up to 1 mA and prints no flip below it as a result. ``tests/test_flipflop.py`` runs it on ideal stand-ins: pairs that never flip, a pair that must flip and does, and three runs that must fail (nothing flips, the slave pair does not flip, a transient stops). At tt, 27 C, 1.8 V, 21 of the 36 searched pairs of the real flip-flop never flip (doc/optical_sensor.rst section 7). The laser searches have the same kind of ceiling (1 mA in the spot's largest junction). ``tests/test_laser_deck.py`` runs a flip search at the photodiode that never reaches it and the spot on the p+ drain of a_891_413 with CLK 0 and Q 0, which must flip and does, and ``make hand-check`` fails if that spot has no least flip strength in ``make laser`` (doc/laser_model.rst section 7). In the fault map a width at which no spot flips fails the map (``tests/test_fault_map.py``), and a spot's search that does not reach its ceiling is a recorded result.
    * - D3
      - The dark state is set by the gmin of ngspice, not by the devices.
      - S
@@ -56,7 +56,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - optical_sensor and monitor sign-off at the locked corners. The flip-flop bench needs about 2 h over 45 runs and the 10 us trnoise run 16 s a run. The monitor rings have 84 to 92 transistors, not 30, and cost about 160 s a run.
      - Flip currents come from a .dc sweep, confirmed by two transients at plus and minus 2% on the weakest two pairs. The trnoise step is set by the calibration row. Monitor periods come from the last three cycles, with MODE changes and the 27 C trim inside one run and vdd 1.62 and 1.98 V only. Each bench gets a measured CPU budget and CI prints the time of each step.
-     - CI's printed step times and the CPU budget table of section 4. The flip-flop bench takes 11.4 CPU seconds a run in transients (45 runs, 8.5 CPU minutes), not .dc (D23). The noise bench takes 4.1 CPU seconds a run with 60 ps samples in its 0.5 us calibration run and 2 ns samples in its 10 us dark run. The sensor's three planted faults take 53 to 84 CPU seconds in a whole ``signoff run``, against the 5 minutes of the planted-faults step. The monitor is not built yet.
+     - CI's printed step times and the CPU budget table of section 5. The flip-flop bench takes 11.4 CPU seconds a run in transients (45 runs, 8.5 CPU minutes), not .dc (D23). The noise bench takes 4.1 CPU seconds a run with 60 ps samples in its 0.5 us calibration run and 2 ns samples in its 10 us dark run. The sensor's three planted faults take 53 to 84 CPU seconds in a whole ``signoff run``, against the 5 minutes of the planted-faults step. The monitor is not built yet.
    * - D6
      - The count resolution of the monitor uses up the temperature budget.
      - S
@@ -115,8 +115,8 @@ The findings are listed below with the case that fails, the fix and the test or 
      - The fault map judges 10 ns attacks by the 100 ns alarm. Review case 7.3.
      - S
      - A spot where Q flips at strength 1 and the 100 ns alarm needs 0.2 is counted as protected, though a 10 ns pulse of strength 1 flips Q without an alarm. The sensor's side held on the extracted cell: at tt, 27 C, 1.8 V the 10 ns threshold is 0.338 uA and the 100 ns threshold 0.034 uA, 9.8 times less (``make characterise``).
-     - Not built yet. The map searches each width for every spot and reports the protected distance of the worst width. The rule stands in the pending row of the fault map, and flip_ratio_10ns is a locked row.
-     - fault-map bench at 10 and 100 ns and the flip_ratio_10ns row (not built yet)
+     - The map searches the flip and the alarm at each width for every spot, at 100 and 10 ns in ``make test`` and also at 5 ns in ``make fault-map``, and the datasheet's protected distance is the least over the widths. flip_ratio_10ns is a locked row.
+     - ``make coarse-map`` in ``make test`` (1 um grid, tt, 27 C, 1.8 V, 100 and 10 ns), ``make fault-map`` (doc/fault_map.rst section 5) and the flip_ratio_10ns row
    * - D16
      - Mirror mismatch can put a die in the wrong skew class. Review case 7.4.
      - S
@@ -164,7 +164,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - dfxtp_1 at ff, 1.98 V and sf, 1.62 V, both at -40 C. Newton fails at almost every point of a .dc sweep of the junction current, and .dc reports flips that no transient confirms.
      - Every flip current comes from transients: a screening of every pair at 2 % below the least flip found so far, bisection of the pairs that flip there, and a confirmation at plus and minus 2 %. Flip is Q still changed 30 ns after the pulse.
-     - The flip-flop bench at every corner, temperature and supply in ``signoff run``. Its transient form costs 11.4 CPU seconds a run (section 4). The one .dc that remains, ``slave_hold.sp`` of the hand check, runs at tt, 27 C only. The laser's flip searches are transients too, each found flip confirmed at 2 % above and below (``benches/laser/flip_spot.py``).
+     - The flip-flop bench at every corner, temperature and supply in ``signoff run``. Its transient form costs 11.4 CPU seconds a run (section 5). The one .dc that remains, ``slave_hold.sp`` of the hand check, runs at tt, 27 C only. The laser's flip searches are transients too, each found flip confirmed at 2 % above and below (``benches/laser/flip_spot.py``).
    * - D24
      - The kit's flip-flop netlist has no junctions.
      - M
@@ -182,7 +182,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - M
      - The laser order gave 100 ps edges and the plan 1 ns edges and a 1 ns tail, which adds charge at 10 ns and moves the protected distance.
      - The map's sources use the plan's P(t) (a 1 ns rise, the flat width, a 1 ns exponential tail), and the specification's benches keep 100 ps edges.
-     - ``tests/test_laser_model.py`` checks the charge of P(t) at 10 ns against the hand value of 11.5 ns, and ngspice's integral of the PWL source that the decks write against the same value within 0.2 %. That is 14 % more charge than the pulse bench's 10.1 ns at 10 ns (doc/laser_model.rst section 3).
+     - ``tests/test_laser_model.py`` checks the charge of P(t) at 10 ns against the hand value of 11.5 ns, and ngspice's integral of the PWL source that the decks write against the same value within 0.2 %. That is 14 % more charge than the pulse bench's 10.1 ns at 10 ns (doc/laser_model.rst section 3). The fault map's decks write the same P(t) (``fault_map.search_lines``), and ``make hand-check`` compares the map's alarm at the MS source with ``alarm_spot.py`` at both widths.
    * - D31
      - Layout faults without a build catch nothing.
      - M
@@ -190,14 +190,90 @@ The findings are listed below with the case that fails, the fix and the test or 
      - Each [[fault]] that patches a generator has a build that reruns it. inverter_gates_enlarged remakes the GDS, LEF and netlist with ``make``, sensing_node_shorted and photodiode_opened rerun the sensor's generator, and guard_ring_deleted reruns the mirror's.
      - The faults check of ``signoff run signoff/optical_sensor.toml`` (3 of 3 caught) and of ``signoff/primitives.toml`` (1 of 1). The two layout faults fail LVS, and their patched layouts are clean in DRC.
 
+Review of the fault map
+=======================
+
+The fault map's method (split decks, strength grid, guesses, floors, figures and placement) was given to one reviewer with the map's requirements. The reviewer read the code, parsed an earlier 0.25 um map at tt and made short ngspice runs of their own. The findings are listed below with what was done. FM5's confirmation scheme changed while the review ran, as the finding notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FM1
+     - The placement rule ignores the flip-flop's orientation, which a placer may flip (its LEF has SYMMETRY X Y R90).
+     - S
+     - dfxtp_1 flipped (FN) at x = 5.06 with the sensor as drawn. Q flips at 7868 uA/um2 at (5.5, 1.0), CLK 0, Q 0, 100 ns, 3.116 um from the photodiode's centre, with no alarm up to the ceiling, inside the 3.9 um that the as-drawn map gives.
+     - Open. The map covers the sensor as drawn and dfxtp_1 as drawn on its right. A map of every legal orientation pair, or a placement rule in the datasheet, is still to come.
+     - the reviewer's run (fn1); doc/fault_map.rst section 1 names the placement the figures hold for
+   * - FM2
+     - On a grid the protected distance is the first unsafe radius, and a coarse grid overstates it.
+     - M
+     - The same tt data give 4.449 um on the 1 um grid and 3.907 um on the 0.25 um grid, and the least flip strength 214.1 and 135.8 uA/um2.
+     - Each map prints the distance less half the grid's diagonal (protected_grid_safe_um) beside the distance, and the datasheet names the step of every figure.
+     - ``tests/test_fault_map.py`` (grid-safe line)
+   * - FM3
+     - The protected distance protects nothing, and that was not said.
+     - M
+     - No spot that flips raises the alarm first, at either grid. The figure is the distance to the nearest spot that flips under the ceiling.
+     - Each map prints the number of protected flipping spots, the nearest flipping spot and the farthest alarm, and the datasheet states it.
+     - ``tests/test_fault_map.py``; doc/fault_map.rst section 5
+   * - FM4
+     - The cell floor had no written justification, and the flip-flop bench's least current covers only pairs that push a node towards the other rail.
+     - M
+     - The nearest flip, at (6.25, 0.75) with CLK 0 and Q 0, drives the low clock node a_193_47 below ground, a pair that bench never searched.
+     - The floor is justified in doc/fault_map.rst section 4, and each map fails if any event came with less than twice the floor's share of its cell's least event current (FLOOR_MARGIN).
+     - ``tests/test_fault_map.py`` (just either side of the margin), the map runs, and two runs just inside each floor (``tests/test_fault_map_runs.py``)
+   * - FM5
+     - The grid search finds a local edge where the event is not monotone in the strength.
+     - M
+     - Synthetic events at k 400 to 410 and from 450 give 450 from a start at 460 and 400 from 405. The reviewer's four sweeps of real flips were monotone. Real flips are not always monotone either. At (11, -0.25), CLK 1, Q 1, 10 ns, Q flips at k = 500, 502, 504 and 506 and not at the odd k between, and steadily only from 508, 17 % higher (the reviewer's sweep). At (11, -0.5) k = 555 flips, 556 does not, and 562 on all flip. With a flip that did not hold 2 % above, the reviewed code stopped the 0.25 um map.
+     - A flip now counts only where it holds one step above too, as architecture 9 asks of every flip that decides a figure. A flip that does not hold is kept as unsettled, and each map prints the least unsettled strength and the number of spots whose verdict rests on the rule. Monotonicity of the counted event is an assumption the datasheet states. Scanning below each found flip for unsettled ones was not done.
+     - ``tests/test_fault_map.py`` (window case); doc/fault_map.rst section 2
+   * - FM6
+     - An alarm raised directly on ALARM_B by the inverter's n+ drain is counted like an SN alarm.
+     - M
+     - At (4.75, -0.75) the alarm comes at 0.21 A/um2 at every width with SN at rest, about 91 uA in MN's drain, and lasts only while the light is on.
+     - Open. Such an alarm meets the specification's wording (ALARM_B below VDD/2). The table does not yet mark it.
+     - doc/fault_map.rst section 5
+   * - FM7
+     - The share treated ties as the protected distance does.
+     - M
+     - A spot whose flip and alarm come at the same grid strength.
+     - The share counts a flip that needs less strength than the alarm (flip_first), while protection needs the alarm strictly below the flip.
+     - ``tests/test_fault_map.py`` (tie case)
+   * - FM8
+     - The grid stops short of the far border.
+     - M
+     - The 1 um grid ends at x = 13 and y = 3, with the border at 13.42 and 3.72.
+     - Open. The gap is under one step and holds no junction.
+     - doc/fault_map.rst section 2
+   * - FM9
+     - Outputs dropped information.
+     - M
+     - No alarm below the ceiling at the least-flip spot was printed as not reached, without the ceiling.
+     - The ceiling is printed as alarm_there_above. A flip at the floor would enter as an upper bound only (none was seen).
+     - ``tests/test_fault_map.py``
+   * - FM10
+     - The ceiling takes g = 1.
+     - M
+     - At 1.98 V g(VDD) is 1.035, so the largest junction can carry a little over 1 mA at the ceiling.
+     - none. The ceiling is 1 mA at g = 1, as doc/laser_model.rst states.
+     - not applicable
+
 Coverage status
 ===============
 
 The optical sensor has its schematic, layout, LEF, Verilog model, the pulse, dark, recovery, noise and flip-flop benches, and its datasheet (doc/optical_sensor.rst). ``signoff run signoff/optical_sensor.toml`` passes drc, lvs, pex, lef, rebuilt, the lock and the faults check (inverter_gates_enlarged, sensing_node_shorted and photodiode_opened, each caught), and meets alarm_100ns, alarm_10ns, flip_ratio, flip_ratio_10ns, dark_margin, dark_margin_mismatch, noise_ratio, noise_calibration, dark_noisy and width on the extracted netlist at every corner, temperature and supply where the specification sets them. Its run ends SIGNOFF OPEN on the reset policy row, whose monitor is not built yet, and on the height row, whose pending reason starts with 'tool:'. The seven primitive test cells pass DRC, LVS, extraction and the three rows of ``signoff/primitives.limits.toml`` in ``signoff run signoff/primitives.toml``, and the planted fault "guard ring deleted" is caught there by the own guard-ring check (architecture section 11).
 
-The laser model (doc/laser_model.rst) has its spot profile, junction map, decks and two single-spot benches, which ``make laser`` runs in ``make test``.
+The laser model (doc/laser_model.rst) has its spot profile, junction map, decks and two single-spot benches, which ``make laser`` runs in ``make test``. The fault map (doc/fault_map.rst) runs on a 1 um grid at tt in ``make test`` and on the full grids with ``make fault-map``.
 
-Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29, D30 and D31 are covered by the tests and rows named above, D5 for the sensor's benches, and D18, whose figures came from libs.tech/ngspice, did not reproduce on libs.tech/combined. D1 is covered for single spots, and its fault-map run waits for the map. D5 for the monitor, D6 to D8, D14 to D17 and D20 to D22 wait for the parts not built yet (fault map, monitor and reset policy). D25 to D28 and D32 to D45 have no row in this table yet. The review cases of issue 7 are D13 to D17.
+Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29, D30 and D31 are covered by the tests and rows named above, D5 for the sensor's benches, and D18, whose figures came from libs.tech/ngspice, did not reproduce on libs.tech/combined. D1 and D15 are covered by the fault map as well. D5 for the monitor, D6 to D8, D14, D16, D17 and D20 to D22 wait for the parts not built yet (monitor and reset policy). The review of the fault map's method is in section 3. D25 to D28 and D32 to D45 have no row in this table yet. The review cases of issue 7 are D13 to D17.
 
 CPU budget per bench
 ====================

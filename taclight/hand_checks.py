@@ -8,10 +8,12 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from taclight import bench, fault_sizing
 from taclight.laser import deck as laser_deck
+from taclight.laser import fault_map
 from taclight.laser import junctions as laser_junctions
 from taclight.laser import model as laser_model
 from taclight.checks.netlist import NetlistError, logical_lines, read
@@ -23,6 +25,7 @@ EDGE_NS = 0.1
 WEAKEST = "in_a_891_413 CLK 0 Q 1"
 KNOWN_FLIP = ("ip_a_891_413", 0, 0)
 SECOND_SIMULATION = 0.10
+TWO_SEARCHES = 0.025
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # Constants at 27 C, SI; ni is BSIM4's
@@ -266,6 +269,16 @@ def single_junction_flip(root, out, net="a_891_413", clk=0, q=0, width=100e-9):
     return figures[f"flip_s_{tag}"] * weight * 1e6
 
 
+def map_spots(root, out, flip_spot, alarm_spot, widths=fault_map.WIDTHS_CI):
+    """The fault map's runner at two spots: {width: (flip strength with CLK 0 and Q 0 at
+    flip_spot, alarm strength at alarm_spot)} in A/um2, None where not reached."""
+    row = fault_map.placement(root)
+    knowns = fault_map.read_knowns(POINT, root)
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        flips, alarms = fault_map.run_map(row, [flip_spot, alarm_spot], POINT, widths, out, knowns, pool, size=1)
+    return {width: (flips.flips[((0, 0), width)].strength, alarms.alarm(width)) for width in widths}
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
@@ -369,8 +382,28 @@ def main(argv=None):
         print(f"100 ns laser flip with the source of the p+ drain on a_891_413 alone and g = 1 "
               f"(CLK 0, Q 0) at {corner}: S A_j = {alone:.4g} uA, {expected:.4g} uA from flipflop.sp "
               f"({args.pairs_table.name}), ratio {ratio:.3f}")
+
+        # fault map's decks of one cell each against the single-spot benches' full row
+        spot_names = ["flip_spot_x_um", "flip_spot_y_um", "flip_100ns_ua_um2", "flip_10ns_ua_um2"]
+        flip = bench_figures(args.flip_spot, spot_names)
+        alarm = bench_figures(args.alarm_spot, ["alarm_spot_x_um", "alarm_spot_y_um",
+                                                "alarm_100ns_ua_um2", "alarm_10ns_ua_um2"])
+        mapped = map_spots(ROOT, args.out / "map_spots", (flip["flip_spot_x_um"], flip["flip_spot_y_um"]),
+                           (alarm["alarm_spot_x_um"], alarm["alarm_spot_y_um"]))
+        for width, (map_flip, map_alarm) in mapped.items():
+            tag = laser_deck.width_tag(width)
+            if map_flip is None or map_alarm is None:
+                raise HandCheckError(f"the fault map found no {'flip' if map_flip is None else 'alarm'} "
+                                     f"at the single-spot benches' spot at {tag}")
+            flip_ratio = agree(map_flip * 1e6, flip[f"flip_{tag}_ua_um2"], f"{tag} map flip", TWO_SEARCHES)
+            alarm_ratio = agree(map_alarm * 1e6, alarm[f"alarm_{tag}_ua_um2"], f"{tag} map alarm", TWO_SEARCHES)
+            print(f"{tag} fault map against the single-spot benches at {corner}: flip on the p+ drain of "
+                  f"a_891_413 (CLK 0, Q 0) {map_flip * 1e6:.4g} uA/um2 from dfxtp_1 alone, "
+                  f"{flip[f'flip_{tag}_ua_um2']:.4g} from the full row (flip_spot.py), ratio {flip_ratio:.3f}; "
+                  f"alarm at the MS source {map_alarm * 1e6:.4g} uA/um2 from the sensor alone, "
+                  f"{alarm[f'alarm_{tag}_ua_um2']:.4g} from the full row (alarm_spot.py), ratio {alarm_ratio:.3f}")
     except (HandCheckError, bench.BenchError, fault_sizing.SizingError, laser_deck.DeckError,
-            laser_junctions.JunctionError, laser_model.LaserError) as error:
+            laser_junctions.JunctionError, laser_model.LaserError, fault_map.MapError) as error:
         print(f"hand_checks: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -63,15 +63,19 @@ def place(cell, instance, netlist, junctions, x_um, width_um, mirrored=False):
     return Placed(cell, instance, Path(netlist), tuple(ports), tuple(moved), x_um, width_um, mirrored)
 
 
-def row(root=".", pdk_root=None, sensor_mirrored=False):
-    """The sensor at x = 0 and dfxtp_1 abutted on its right, as built and as the kit draws it."""
+def row(root=".", pdk_root=None, sensor_mirrored=False, schematic=True):
+    """The sensor at x = 0 and dfxtp_1 abutted on its right, as built and as the kit draws it.
+
+    schematic=False takes the sensor's net names from its extracted netlist
+    alone (junctions.sensor).
+    """
     root = Path(root)
     sensor_width = junction_map.cell_width(root / "build/gds/optical_sensor.gds", junction_map.SENSOR)
     kit = junction_map.kit_root(pdk_root)
     flipflop_width = junction_map.cell_width(kit / junction_map.KIT_GDS, junction_map.FLIPFLOP,
                                              kit / junction_map.KIT_LEF)
     sensor = place(junction_map.SENSOR, "xs", root / "build/extracted/optical_sensor.spice",
-                   junction_map.sensor(str(root)), 0.0, sensor_width, sensor_mirrored)
+                   junction_map.sensor(str(root), schematic), 0.0, sensor_width, sensor_mirrored)
     flipflop = place(junction_map.FLIPFLOP, "xff",
                      root / f"build/extracted/{junction_map.FLIPFLOP}.spice",
                      junction_map.flipflop(str(root), pdk_root), sensor_width, flipflop_width)
@@ -112,15 +116,28 @@ def _pwl(points):
     return " ".join(f"{t:.6g} {p:.6g}" for t, p in points)
 
 
-def circuit(cells, x0, y0, strength, width, clk=0, q=0, start=START_S, only=None, bias=True):
-    """Netlist part of the deck: supplies, the two cells, their drives and one source a junction.
+def weight_source(placed, junction):
+    """Name of the DC source that holds a junction's A_j in a deck of weight sources."""
+    return f"vw_{placed.instance}_{junction.name}"
 
-    only, a set of (cell, junction name), keeps the sources of those junctions
-    alone, and bias=False holds g at 1; both are for second simulations.
+
+def circuit(cells, x0, y0, strength, width, clk=0, q=0, start=START_S, only=None, bias=True,
+            weight_sources=False):
+    """Netlist part of the deck: supplies, the cells, their drives and one source a junction.
+
+    Each cell of cells brings its own drives, so a deck may hold the sensor or
+    dfxtp_1 alone. only, a set of (cell, junction name), keeps the sources of
+    those junctions alone, and bias=False holds g at 1; both are for second
+    simulations. weight_sources=True puts each A_j on a DC source of its own
+    (weight_source()), so that a control loop can move the spot with alter.
     """
     width_tag(width)
     if clk not in (0, 1) or q not in (0, 1):
         raise DeckError(f"held state CLK {clk} Q {q} is not a logic state")
+    present = {placed.cell for placed in cells}
+    unknown = present - set(CONNECTIONS)
+    if unknown or not cells:
+        raise DeckError(f"no drives for cells {', '.join(sorted(unknown)) or '(none)'}")
     lines = [
         "* Conditions",
         "* The default gmin puts 1.8 pA into SN, more than the junction leakage it",
@@ -134,18 +151,23 @@ def circuit(cells, x0, y0, strength, width, clk=0, q=0, start=START_S, only=None
         "Vpb      VPB      0        {vdd}",
         "Vgnd     VGND     0        0",
         "Vnb      VNB      0        0",
-        "",
-        "* Sensor, armed from 10 ns",
-        f"Ven      EN_B     0        pulse({{vdd}} 0 {ARM_S:.3g} 100p 100p 1 2)",
-        "Cload    ALARM_B  0        {cload}",
-        "",
-        f"* Flip-flop, D held at Q = {q} and clocked once, CLK left at {clk}",
-        f"Vd       D        0        {'{vdd}' if q else '0'}",
-        f"Vclk     CLK      0        pwl(0 0 2n 0 2.1n {{vdd}} 6n {{vdd}} 6.1n {'{vdd}' if clk else '0'})",
-        "Cq       Q        0        {cload}",
-        "",
-        "* Cells",
     ]
+    if junction_map.SENSOR in present:
+        lines += [
+            "",
+            "* Sensor, armed from 10 ns",
+            f"Ven      EN_B     0        pulse({{vdd}} 0 {ARM_S:.3g} 100p 100p 1 2)",
+            "Cload    ALARM_B  0        {cload}",
+        ]
+    if junction_map.FLIPFLOP in present:
+        lines += [
+            "",
+            f"* Flip-flop, D held at Q = {q} and clocked once, CLK left at {clk}",
+            f"Vd       D        0        {'{vdd}' if q else '0'}",
+            f"Vclk     CLK      0        pwl({clock_points(clk, '{vdd}')})",
+            "Cq       Q        0        {cload}",
+        ]
+    lines += ["", "* Cells"]
     for placed in cells:
         pins = " ".join(CONNECTIONS[placed.cell][port] for port in placed.ports)
         lines.append(f"{placed.instance:<8} {pins} {placed.cell}")
@@ -160,6 +182,8 @@ def circuit(cells, x0, y0, strength, width, clk=0, q=0, start=START_S, only=None
         "* I = S * A_j * g(V) * P(t). n+ in the substrate sinks its node to VNB,",
         "* p+ in the n-well sources VPB into its node.",
     ]
+    if weight_sources:
+        lines.append("* Each A_j, in um2, is the voltage of its own source vw_CELL_JUNCTION.")
     scale = 1.0 + model.BIAS_K * model.BIAS_REF_V
     for placed, junction, weight in weights(cells, x0, y0):
         if only is not None and (placed.cell, junction.name) not in only:
@@ -171,8 +195,18 @@ def circuit(cells, x0, y0, strength, width, clk=0, q=0, start=START_S, only=None
         else:
             reverse, ends = f"v(VPB)-v({net})", f"VPB {net}"
         factor = f"(1+{model.BIAS_K}*max({reverse},0))/{scale:.4g}" if bias else "1"
-        lines.append(f"{name} {ends} I = v(lsr_s)*{weight:.6e}*{factor}*v(lsr_p)")
+        if weight_sources:
+            source = weight_source(placed, junction)
+            lines.append(f"{source} w_{placed.instance}_{junction.name} 0 dc {weight:.6e}")
+            lines.append(f"{name} {ends} I = v(lsr_s)*v(w_{placed.instance}_{junction.name})*{factor}*v(lsr_p)")
+        else:
+            lines.append(f"{name} {ends} I = v(lsr_s)*{weight:.6e}*{factor}*v(lsr_p)")
     return "\n".join(lines) + "\n"
+
+
+def clock_points(clk, high):
+    """PWL text of CLK: one pulse at 2 to 6 ns that latches D, then left at clk."""
+    return f"0 0 2n 0 2.1n {high} 6n {high} 6.1n {high if clk else '0'}"
 
 
 def netlists(cells):

@@ -381,10 +381,16 @@ def _pairs(cell, side, devices, path):
 
 def cell_width(gds, cell, lef=None):
     """Width of a row cell in um: its prBoundary, or the SIZE of its LEF macro."""
+    return cell_size(gds, cell, lef)[0]
+
+
+def cell_size(gds, cell, lef=None):
+    """(width, height) of a row cell in um: its prBoundary, or the SIZE of its LEF macro."""
     layout, top = read_layout(gds, cell)
     layer = layout.find_layer(*GDS["prBoundary"])
     if layer is not None and not top.dbbox_per_layer(layer).empty():
-        return top.dbbox_per_layer(layer).width()
+        box = top.dbbox_per_layer(layer)
+        return box.width(), box.height()
     if lef is None:
         raise JunctionError(f"{gds}: {cell} has no prBoundary, and no LEF was given")
     lef = Path(lef)
@@ -397,7 +403,9 @@ def cell_width(gds, cell, lef=None):
             inside = True
         elif inside and words[:1] == ["SIZE"]:
             try:
-                return float(words[1])
+                if words[2] != "BY":
+                    raise ValueError
+                return float(words[1]), float(words[3])
             except (IndexError, ValueError):
                 raise JunctionError(f"{lef}: unreadable SIZE of {cell}: '{line.strip()}'") from None
         elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
@@ -414,12 +422,16 @@ def kit_root(pdk_root=None):
 
 
 @lru_cache(maxsize=None)
-def sensor(root="."):
-    """Junctions of the built optical sensor, with the schematic's net and device names."""
+def sensor(root=".", schematic=True):
+    """Junctions of the built optical sensor, with the schematic's net and device names.
+
+    schematic=False names them from the extracted netlist alone, for a layout
+    that no longer matches its schematic (a planted layout fault in a copy).
+    """
     root = Path(root)
+    reference = root / "cells" / SENSOR / f"{SENSOR}.spice" if schematic else None
     return tuple(extract(root / "build/gds" / f"{SENSOR}.gds", SENSOR,
-                         root / "build/extracted" / f"{SENSOR}.spice",
-                         root / "cells" / SENSOR / f"{SENSOR}.spice"))
+                         root / "build/extracted" / f"{SENSOR}.spice", reference))
 
 
 @lru_cache(maxsize=None)

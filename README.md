@@ -46,6 +46,15 @@ alarm with the spot on the photodiode (`alarm_spot.py`) and that flips the
 flip-flop with the spot on its slave node's p+ drain (`flip_spot.py`);
 `make laser` runs both at tt, 27 C, 1.8 V and prints their figures.
 
+The fault map (`benches/fault_map/fault_map.py`, datasheet
+`doc/fault_map.rst`) places the sensor beside dfxtp_1 in one row and steps the
+spot over both cells and a 1 um border. At each spot it finds the least
+strength that flips Q in each held state and the least that raises the alarm,
+at each pulse width, and gives the protected distance around the photodiode.
+Spots run in batches, one ngspice process a batch, on a process pool or on a
+dask.distributed cluster through `client.get_executor()`. `make coarse-map`
+runs the 1 um map at tt, 27 C, 1.8 V at 100 and 10 ns.
+
 The layout primitives of `taclight.primitives` each have a test cell with
 its own taps, signed off by `signoff/primitives.toml` and described in
 `doc/primitives.rst`: device_row, matched_pair (common centroid),
@@ -57,7 +66,7 @@ guard_ring and photodiode.
 On a fresh machine with the tools listed below, two commands do everything:
 
     make        # builds every view of every cell into build/ and prints the cell sizes
-    make test   # everything CI runs: pytest, the laser benches, the own layout checks and signoff run on every configuration
+    make test   # everything CI runs: pytest, the laser benches, the 1 um fault map, the own layout checks and signoff run on every configuration
 
 `make` creates a Python virtual environment in `build/venv` and installs the
 package with its dependencies from PyPI, among them laygo2 0.6.9 (pinned in
@@ -65,13 +74,15 @@ package with its dependencies from PyPI, among them laygo2 0.6.9 (pinned in
 copies the built netlists and LEF over the committed ones, and `make figures`
 renders the cell pictures of the datasheets with KLayout.
 
-Five targets rewrite committed study results and run outside CI:
+Seven targets rewrite committed study results and run outside CI:
 
     make sizing          # sensor sizing study on schematic variants (about 50 CPU minutes)
     make characterise    # sensor benches on the extracted cell at every corner, temperature and supply
     make flipflop-table  # flip currents of dfxtp_1 at every corner, and of every pair at tt (about 12 CPU minutes)
     make fault-sizing    # gate length of the enlarged-inverter test bug (about 50 CPU minutes)
     make datasheet       # specification table of doc/optical_sensor.rst from the last signoff run
+    make fault-map       # 0.25 um fault map at tt and 1 um maps at sf, -40 C, 1.62 V and fs, 125 C, 1.98 V, with pictures
+    make fault-map-benchmark  # six map spots in batches against one ngspice process a transient
 
 The sensor's planted faults are patches in `tests/faults` (enlarged inverter
 gates, SN shorted to ground, the photodiode cut from SN), which the faults
