@@ -108,7 +108,7 @@ fault-sizing: $(VENV)/ready
 	$(PYTHON) benches/optical_sensor/fault_sizing.py
 
 # laser fault map: 0.25 um grid at tt, 1 um grids at the least-flip and highest-threshold corners,
-# each at 100, 10 and 5 ns, with the pictures of doc/fault_map.rst (about 90 CPU minutes)
+# each at 100, 10 and 5 ns, with the pictures of doc/fault_map.rst (about 110 CPU minutes)
 MAP_RUN = $(PYTHON) benches/fault_map/fault_map.py --widths 100,10,5 --command "make fault-map"
 MAP_PLOT = $(PYTHON) -m taclight.laser.map_plot
 
@@ -124,7 +124,7 @@ fault-map: $(MAP_INPUTS)
 	$(MAP_PLOT) doc/fault_map_fs.csv --out-dir doc/figures --prefix fault_map_fs \
 	    --command "make fault-map (fs, 125 C, 1.98 V, 1 um grid)"
 
-# six spots in batches and one ngspice process a transient (about 15 CPU minutes)
+# six spots in batches and one ngspice process a transient (about 10 CPU minutes)
 fault-map-benchmark: $(MAP_INPUTS)
 	$(PYTHON) benches/fault_map/benchmark.py --out build/fault_map/benchmark > doc/fault_map_benchmark.txt.part \
 	    || { cat doc/fault_map_benchmark.txt.part; rm -f doc/fault_map_benchmark.txt.part; exit 1; }

@@ -295,7 +295,11 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - pytest with coarse fault map
      - about 100 spots
      - 8 min
-     - 154.4 s: unit tests, the sensor decks on ideal stand-ins (36 runs), the flip-flop deck on five stand-ins, the noise deck on the schematic and two stand-ins, the gmin test (10 dark runs), the model testbench and the laser model's tests (17.9 s of it, five single-width searches on the extracted cells); no fault map yet
+     - The coarse map runs as its own step (next row). pytest took 154.4 s before the fault map: unit tests, the sensor decks on ideal stand-ins (36 runs), the flip-flop deck on five stand-ins, the noise deck on the schematic and two stand-ins, the gmin test (10 dark runs), the model testbench and the laser model's tests (17.9 s of it). The fault map's tests add about 84 s, measured on ``tests/test_fault_map_runs.py`` when it held five of its nine tests (dask cluster and local pool, opened photodiode, MD's drain, alarm against held state, one floor). The whole pytest step was not measured again.
+   * - coarse fault map (``make coarse-map``)
+     - 75 spots of the 1 um grid at tt, 100 and 10 ns, 374 searches, 1009 transients
+     - 8 min
+     - 256.7 s (45.3 s of wall time on eight workers), as printed by the bench
    * - signoff primitives
      - 6 cells, 45 mirror runs, 80 mismatch runs
      - 8 min
@@ -329,10 +333,10 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
      - none in the plan
      - 31.6 s (18.8 s of wall time in four ngspice processes)
    * - own layout checks
-     - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (three ``signoff extract`` and four ngspice runs) and the laser flip on one junction (one search)
+     - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (three ``signoff extract`` and four ngspice runs), the laser flip on one junction (one search) and the fault map's runner at two spots
      - none in the plan
-     - 31.7 s
+     - 31.7 s before the fault map's check; ``make hand-check`` alone then took 64.6 s (50.9 s of wall time), not measured again as part of the step
 
 The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 245 s of wall time on the development machine with the present steps.
 
-Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 50.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``.
+Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 50.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``. ``make fault-map`` took 107 CPU minutes (5790 s for the 0.25 um map at tt, 358.7 s at sf and 299.4 s at fs, as its bench prints) and ``make fault-map-benchmark`` 9.3 CPU minutes (doc/fault_map.rst section 7).

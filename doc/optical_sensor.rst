@@ -372,7 +372,7 @@ Three faults of the specification are planted in a copy of the project by ``sign
      - the generator rerun
      - lvs, the MS source on a net of its own
 
-The patched layouts of the two layout faults are clean in DRC (``signoff run --only drc`` on a patched copy), so LVS alone catches them. The pulse, dark and noise benches inject their photocurrent at the SN net, not at the MS source diffusion, so an opened photodiode leaves every row of the specification met. Only LVS, and later the fault map, which injects at the diffusion itself, can see it.
+The patched layouts of the two layout faults are clean in DRC (``signoff run --only drc`` on a patched copy), so LVS alone catches them. The pulse, dark and noise benches inject their photocurrent at the SN net, not at the MS source diffusion, so an opened photodiode leaves every row of the specification met. Only LVS and the fault map, which injects at the diffusion itself, see it, and the map shows the opened photodiode as a blind sensor (doc/fault_map.rst section 8).
 
 The enlarged gates keep LVS matched and make only the circuit worse. The patched cell is clean in DRC and its LEF in the lef check (``signoff run --only lvs,drc,lef`` on a patched copy with its LEF rebuilt). The added gate capacitance on SN raises the 10 ns threshold, which is set by the charge that lifts SN to the trip point. The gate length was found by simulation. Every inverter finger is drawn at 0.58 um, the widest that keeps one contact row. From 0.59 um a second row runs li1 within li.3 (0.17 um) of a rail or a gate contact pad, which the generator refuses. The common gate length is stepped by 0.25 um from 0.5 to 4.0 um. At each step ``make fault-sizing`` (``benches/optical_sensor/fault_sizing.py``) applies the patch to a copy, sets the step's sizes, runs the generator and ``signoff extract``, and runs ``pulse.sp`` at every process corner (kit corners without the res and cap corners), temperature and supply, 675 ngspice runs in 50 CPU minutes. The chosen length is the smallest at which the least 10 ns threshold over the 45 points is above 2 uA by more than the 2 % bracket of the search, because the bench prints the upper end of its bracket. At 3.0 um the least threshold prints as 2.002 uA (sf, -40 C, 1.62 V), so the threshold there may lie below the limit. At 3.25 um it is 2.205 uA, so that length was chosen. The steps are summarised below (``doc/optical_sensor_fault_sizing.csv`` holds every figure).
 
