@@ -370,7 +370,7 @@ def test_missing_tables_fail(tables, table):
 
 
 # -----------------------------------------------------------------------------
-# Map by hand
+# Three-spot map with written areas and thresholds
 # -----------------------------------------------------------------------------
 
 # flips at CLK 0 Q 1 when S * A reaches I_FLIP on NODE, at CLK 1 Q 0 at SLOWER times
@@ -516,9 +516,9 @@ def test_write_table(tmp_path):
              hand_spot(3.0, 4.0, widths=widths, number=1)]
     spots[1].flips[((1, 1), 10e-9)] = found(floor, code=2)
     path = tmp_path / "map" / "table.csv"
-    fault_map.write_table(path, spots, widths, (0.0, 0.0), ["made by hand", "second line"])
+    fault_map.write_table(path, spots, widths, (0.0, 0.0), ["first header line", "second line"])
     lines = path.read_text().splitlines()
-    assert lines[:3] == ["# made by hand", "# second line", ",".join(fault_map.COLUMNS)]
+    assert lines[:3] == ["# first header line", "# second line", ",".join(fault_map.COLUMNS)]
     rows = [dict(zip(fault_map.COLUMNS, row)) for row in csv.reader(lines[3:])]
     assert [(row["x_um"], row["width_ns"]) for row in rows] == [("0", "100"), ("3", "100"), ("0", "10"), ("3", "10")]
     assert rows[0]["flip_c0q1_ua_um2"] == f"{strength(10) * 1e6:.5g}"

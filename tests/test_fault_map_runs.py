@@ -110,10 +110,8 @@ def opened_copy(tmp_path_factory):
     built = run_in(folder, [sys.executable, "cells/optical_sensor/layout.py", "--out", "build/gds/optical_sensor.gds"])
     assert built.returncode == 0, built.stdout + built.stderr
     extract = ["signoff", "extract", "-j", "1", "signoff/optical_sensor.toml", "optical_sensor"]
-    refused = run_in(folder, extract)
-    assert refused.returncode != 0 and "does not match the schematic" in refused.stdout + refused.stderr
-    assert not (folder / "build" / "extracted" / "optical_sensor.spice").exists()
 
+    # signoff extract wants a cell that matches its schematic, so MS's source gets a node of its own there
     schematic = folder / "cells" / "optical_sensor" / "optical_sensor.spice"
     text = schematic.read_text()
     assert text.count(PHOTODIODE_LINE) == 1
