@@ -18,11 +18,13 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 ROW_CELLS  = optical_sensor
 PRIMITIVES = device_row matched_pair interdigitated_pair current_mirror tap_row guard_ring photodiode
 CELLS      = $(ROW_CELLS) $(PRIMITIVES)
+# cells with a schematic and no layout yet
+SCHEMATIC_CELLS = monitor_bias
 LIBRARY    = $(wildcard taclight/*.py taclight/*/*.py)
 
 GDS      = $(CELLS:%=build/gds/%.gds)
 LEF      = $(ROW_CELLS:%=build/lef/%.lef)
-NETLISTS = $(CELLS:%=build/netlist/%.spice)
+NETLISTS = $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 # ports in netlist order, as NAME:direction:use for Magic
@@ -78,7 +80,7 @@ sizes: $(GDS)
 # copy built views over the committed ones after a source change
 views: $(LEF) $(NETLISTS)
 	for cell in $(ROW_CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
-	for cell in $(CELLS); do cp build/netlist/$$cell.spice cells/$$cell/$$cell.spice; done
+	for cell in $(CELLS) $(SCHEMATIC_CELLS); do cp build/netlist/$$cell.spice cells/$$cell/$$cell.spice; done
 
 # test cell pictures for doc/primitives.rst
 figures: $(CELLS:%=build/gds/%.gds)
