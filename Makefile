@@ -31,7 +31,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser coarse-map fault-map fault-map-benchmark own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser coarse-map fault-map fault-map-benchmark monitor-bias own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -133,6 +133,10 @@ fault-map-benchmark: $(MAP_INPUTS)
 	mv doc/fault_map_benchmark.txt.part doc/fault_map_benchmark.txt
 	@cat doc/fault_map_benchmark.txt
 
+# monitor bias benches on the schematic at every corner, temperature and supply (about 6 CPU minutes)
+monitor-bias: $(VENV)/ready build/netlist/monitor_bias.spice
+	$(PYTHON) -m taclight.monitor.bias --netlist build/netlist/monitor_bias.spice --table doc/monitor_bias.csv
+
 # specification table of the datasheet, from the last signoff run
 datasheet: $(VENV)/ready
 	$(PYTHON) -m taclight.datasheet signoff/optical_sensor.toml doc/optical_sensor_rows.rst
@@ -214,9 +218,10 @@ junction-check: build/extracted/photodiode.spice
 
 # 10 ns threshold, sense capacitance and least flip current of the characterisation tables, and the
 # laser benches, against hand calculations and second simulations
-hand-check: build/extracted/optical_sensor.spice build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
+hand-check: build/netlist/monitor_bias.spice build/extracted/optical_sensor.spice build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
             build/laser/alarm_spot.txt build/laser/flip_spot.txt
 	$(PYTHON) -m taclight.hand_checks
+	$(PYTHON) -m taclight.monitor.hand_check build/netlist/monitor_bias.spice
 
 signoff:
 	@status=0; for config in $(ROW_CELLS) primitives; do \
