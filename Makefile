@@ -31,7 +31,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser coarse-map fault-map fault-map-benchmark monitor-bias own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser coarse-map fault-map fault-map-benchmark monitor-bias monitor-headroom own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -137,6 +137,10 @@ fault-map-benchmark: $(MAP_INPUTS)
 monitor-bias: $(VENV)/ready build/netlist/monitor_bias.spice
 	$(PYTHON) -m taclight.monitor.bias --netlist build/netlist/monitor_bias.spice --table doc/monitor_bias.csv
 
+# gate-source voltages of standard and low-threshold PMOS at -40 C, the reason for pfet_01v8_lvt
+monitor-headroom: $(VENV)/ready
+	$(PYTHON) -m taclight.monitor.headroom
+
 # specification table of the datasheet, from the last signoff run
 datasheet: $(VENV)/ready
 	$(PYTHON) -m taclight.datasheet signoff/optical_sensor.toml doc/optical_sensor_rows.rst
@@ -224,7 +228,7 @@ hand-check: build/netlist/monitor_bias.spice build/extracted/optical_sensor.spic
 	$(PYTHON) -m taclight.monitor.hand_check build/netlist/monitor_bias.spice
 
 signoff:
-	@status=0; for config in $(ROW_CELLS) primitives; do \
+	@status=0; for config in $(ROW_CELLS) primitives monitor; do \
 	    $(SIGNOFF) run signoff/$$config.toml | tee build/signoff-$$config.txt; \
 	    tail -n 1 build/signoff-$$config.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status

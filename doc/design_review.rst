@@ -171,6 +171,12 @@ The findings are listed below with the case that fails, the fix and the test or 
      - The kit's SPICE netlist of dfxtp_1 gives no drain areas, so no junction diode or capacitance, and a struck node is driven past the rail.
      - The benches use the flip-flop that signoff extracts from the kit's layout, with areas and the same net names. signoff supplies it to the flip-flop bench, and ``make pytest``, ``make hand-check`` and ``make flipflop-table`` write it to ``build/extracted/sky130_fd_sc_hd__dfxtp_1.spice`` (``signoff extract``) for own runs.
      - ``tests/test_flipflop.py`` requires a current source on every source and drain net of that netlist for each diffusion type on it. The laser model's decks use the same netlist, and ``tests/test_laser_junctions.py`` requires both junctions of every transistor of the kit's netlist of dfxtp_1 in the junction map, with the kit's net names.
+   * - D25
+     - The monitor's bias does not start at 125 C.
+     - S
+     - A hold-out bias with an always-on pull-up on its start-up node stayed at 5 to 8 nA at 125 C at every corner after a 1 us supply ramp, and its CTAT loop oscillated between 79 and 1660 nA at tt, 27 C, 1.98 V.
+     - The start-up senses the loop current (MS2, four copies of MN1) against a pull-up of three pfet_01v8 of 0.42/15 um and, while the loop is off, pulls both the PMOS gate line and the cascode gate low (MS1 and MS6). The first version pulled only the gate line and stayed at zero current at every corner, because the cascodes were held off. The CTAT loop has a 4/4 um gate capacitor on its high-impedance node.
+     - ``benches/monitor/startup.sp`` with ``benches/monitor/settle_post.py``, which fails a run that ends in the leakage state (a current under 50 nA or VRING under 1 V) or has not settled. ``make monitor-bias`` ran it at every corner, temperature and supply: every run started, and the last output settled within 0.5 % after 6.78 to 10.19 us (fs, 125 C, 1.62 V, VRING). ``benches/monitor/supply_step.sp`` found no ringing after a 50 mV step at any point. The stretch rows bias_settle and bias_step_rings of ``signoff run signoff/monitor.toml`` run both on the schematic.
    * - D29
      - The photodiode area was chosen after the sizes that depend on it.
      - S
@@ -189,6 +195,42 @@ The findings are listed below with the case that fails, the fix and the test or 
      - A patch to a layout generator with no build leaves the old GDS, so signoff judges the good cell.
      - Each [[fault]] that patches a generator has a build that reruns it. inverter_gates_enlarged remakes the GDS, LEF and netlist with ``make``, sensing_node_shorted and photodiode_opened rerun the sensor's generator, and guard_ring_deleted reruns the mirror's.
      - The faults check of ``signoff run signoff/optical_sensor.toml`` (3 of 3 caught) and of ``signoff/primitives.toml`` (1 of 1). The two layout faults fail LVS, and their patched layouts are clean in DRC.
+   * - D32
+     - The skew reading follows the supply more than the process.
+     - S
+     - In the unregulated hold-out the MODE n period rose 36 % from 1.62 to 1.98 V at tt, -40 C, and the balanced class spanned -16 to +37 %.
+     - The rings will run from VRING, a regulator in the bias cell (OTA with an NMOS pair, lvt pass device, gate-dominant compensation at the pass gate).
+     - VRING moves at most 2.52 mV over 1.62 to 1.98 V at any corner and temperature (``make monitor-bias``, fs, 125 C), V_GN 1.78 mV and V_GP 0.86 mV, against 8 mV. The skew_margin row itself waits for the rings and readout.
+   * - D33
+     - Mismatch spoils the trimmed temperature reading.
+     - S
+     - Forty samples of the hold-out read with a sigma of 5.5 C after their own trims.
+     - Not built yet. The bias's mirror units are 2/8 um lvt devices with 4/1 um cascodes, and no mismatch run of the bias has been made.
+     - temperature_error_mismatch row (not built yet)
+   * - D34
+     - The constant current's slope differs by corner.
+     - S
+     - The hold-out's constant current was flat at tt and moved by about 0.02 %/K at sf and fs.
+     - The constant current is one PTAT unit and two CTAT units, the CTAT current a Vgs across a res_xhigh_po resistor, with RC set for zero slope at tt, 27 C.
+     - ``make monitor-bias``: the slope at 27 C, 1.8 V is -0.0024 %/K at tt and within -0.0049 to +0.0021 %/K at the other corners (doc/monitor.rst section 4). The temperature_error row waits for the readout.
+   * - D37
+     - The headroom at 1.62 V and -40 C needs low-threshold PMOS.
+     - S
+     - At ss, -40 C and 200 nA a 4/16 um pfet_01v8 needs 1.29 V of source-gate voltage.
+     - Every PMOS of the bias's mirrors, cascodes, OTA load and pass device is pfet_01v8_lvt. ``make monitor-headroom`` prints 1.13 to 1.21 V for a 4/4 um pfet_01v8 at 200 nA and -40 C against 0.50 to 0.77 V for the lvt device, while the NMOS side takes 0.57 to 0.62 V, so a standard diode, two saturation voltages and the NMOS exceed 1.62 V.
+     - ``make monitor-headroom``, and the bias runs at 1.62 V and -40 C of ``make monitor-bias``. The lvt device's own LVS test cell is not built (no layout of the monitor yet).
+   * - D38
+     - VRING was bounded over the supply only.
+     - S
+     - A reference built on gate-source voltages reads about 50 mV high at ss.
+     - Not met. VRING is the constant current times a resistor, flat in temperature (1.383 V at tt, 27 C) so that the rings keep headroom at -40 C and dropout at 125 C and 1.62 V. Its CTAT half is an NMOS Vgs, so it departs from tt by -56.8 mV (sf, 125 C) to +76.1 mV (fs, 125 C). A reference from resistor ratios and n U_T alone does not move with the corner but is proportional to absolute temperature. The drives do not follow VRING's error (D41), and the rings issue must measure and, if needed, cut the reading's sensitivity to VRING.
+     - ``make monitor-bias`` (departures in doc/monitor_bias.csv); listed in ``tests/misses.md``
+   * - D41
+     - Drives taken from a divider follow VRING.
+     - S
+     - At tt, -40 C the MODE p period moves about 1.5 %/mV of V_GP, so a divider across VRING moves the reading by -6 %.
+     - V_GN is 800 nA of PTAT current in a res_xhigh_po resistor to VGND, and V_GP the same current sunk through a res_xhigh_po resistor from VRING, the type of R1 that sets the current. Both are n U_T ln(K) times a resistor ratio.
+     - ``make hand-check`` compares V_GN and V_GP with their reference currents in their resistors at tt, 27 C, 1.8 V (ratios 0.9998 and 0.9987). ``make monitor-bias`` gives departures from tt of -4.0 to +4.9 mV at -40 and 27 C, and up to +23.5 mV at 125 C on ff and fs, where the fast lvt mirrors lose part of their cascode headroom; listed in ``tests/misses.md``.
 
 Review of the fault map
 =======================
