@@ -31,7 +31,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser coarse-map fault-map fault-map-benchmark monitor-bias monitor-headroom own-checks size-check guard-check diode-check junction-check hand-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser coarse-map fault-map fault-map-benchmark monitor-bias monitor-headroom own-checks size-check guard-check diode-check junction-check hand-check monitor-startup-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -186,13 +186,17 @@ build/fault_map/tt_1um.txt: benches/fault_map/fault_map.py $(MAP_INPUTS)
 	    || { cat $@.part; rm -f $@.part; exit 1; }
 	mv $@.part $@
 
-own-checks: size-check guard-check diode-check junction-check hand-check
+own-checks: size-check guard-check diode-check junction-check hand-check monitor-startup-check
 
 # stands in for signoff's height row, which measures the rail and well overhang
 size-check: $(GDS)
 	@for cell in $(ROW_CELLS); do \
 	    $(PYTHON) -m taclight.checks.cell_size build/gds/$$cell.gds $$cell signoff/$$cell.limits.toml || exit 1; \
 	done
+
+# bias start-up at three corners; fails when a run ends in the leakage state
+monitor-startup-check: $(VENV)/ready build/netlist/monitor_bias.spice
+	$(PYTHON) -m taclight.monitor.startup_check build/netlist/monitor_bias.spice
 
 # cells that must sit inside a guard ring
 GUARDED = current_mirror
