@@ -315,7 +315,7 @@ The optical sensor has its schematic, layout, LEF, Verilog model, the pulse, dar
 
 The laser model (doc/laser_model.rst) has its spot profile, junction map, decks and two single-spot benches, which ``make laser`` runs in ``make test``. The fault map (doc/fault_map.rst) runs on a 1 um grid at tt in ``make test`` and on the full grids with ``make fault-map``.
 
-Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29, D30 and D31 are covered by the tests and rows named above, D5 for the sensor's benches, and D18, whose figures came from libs.tech/ngspice, did not reproduce on libs.tech/combined. D1 and D15 are covered by the fault map as well. D5 for the monitor, D6 to D8, D14, D16, D17 and D20 to D22 wait for the parts not built yet (monitor and reset policy). The review of the fault map's method is in section 3. D25 to D28 and D32 to D45 have no row in this table yet. The review cases of issue 7 are D13 to D17.
+Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29, D30 and D31 are covered by the tests and rows named above, D5 for the sensor's benches, and D18, whose figures came from libs.tech/ngspice, did not reproduce on libs.tech/combined. D1 and D15 are covered by the fault map as well. D25, D32, D34, D37 and D41 are covered for the monitor's bias by its benches on the schematic (``make monitor-bias``, ``make hand-check`` and the stretch rows of ``signoff run signoff/monitor.toml``); D38 is not met (VRING departs from tt by up to 76 mV), and D33 waits for a mismatch run. D5 for the monitor, D6 to D8, D14, D16, D17 and D20 to D22 wait for the parts not built yet (the monitor's rings and readout, and the reset policy). The review of the fault map's method is in section 3. D26 to D28, D35, D36, D39, D40 and D42 to D45 have no row in this table yet. The review cases of issue 7 are D13 to D17.
 
 CPU budget per bench
 ====================
@@ -357,7 +357,7 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - signoff monitor
      - 30 runs of about 60 s
      - 30 min
-     - not measured yet
+     - The bias alone so far, on the schematic: 141.4 s (19.8 s of wall time) for ``signoff run signoff/monitor.toml`` with 15 runs of the bias bench and 30 each of the start-up and supply-step benches, measured before its fault was added. The faults check (three start-up runs on the patched copy) took 5 s of wall time with ``--only faults``. The rings and readout are not built, so the 30 readout runs are not measured yet.
    * - monitor mismatch
      - 40 skew samples of about 20 s
      - 14 min
@@ -375,10 +375,10 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
      - none in the plan
      - 31.6 s (18.8 s of wall time in four ngspice processes)
    * - own layout checks
-     - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (three ``signoff extract`` and four ngspice runs), the laser flip on one junction (one search) and the fault map's runner at two spots
+     - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (three ``signoff extract`` and four ngspice runs), the laser flip on one junction (one search), the fault map's runner at two spots, the monitor bias's hand check (one run) and start-up check (three runs)
      - none in the plan
-     - 31.7 s before the fault map's check; ``make hand-check`` alone then took 64.6 s (50.9 s of wall time), not measured again as part of the step
+     - 31.7 s before the fault map's check; ``make hand-check`` alone then took 64.6 s (50.9 s of wall time), not measured again as part of the step. The monitor bias's hand check took 2.0 s and its start-up check 5.1 s of CPU time (``/usr/bin/time``).
 
 The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 405 s of wall time on the development machine with the present steps (pytest 151 s, make laser 19 s, make coarse-map 42 s, own checks 39 s, signoff 130 s).
 
-Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 50.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``. ``make fault-map`` took 107 CPU minutes (5790 s for the 0.25 um map at tt, 358.7 s at sf and 299.4 s at fs, as its bench prints) and ``make fault-map-benchmark`` 9.3 CPU minutes (doc/fault_map.rst section 7).
+Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 50.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``. ``make monitor-bias`` took 264.4 s of ngspice CPU time and 33.8 s of wall time for 135 runs of the bias, start-up and supply-step benches, as it prints. ``make fault-map`` took 107 CPU minutes (5790 s for the 0.25 um map at tt, 358.7 s at sf and 299.4 s at fs, as its bench prints) and ``make fault-map-benchmark`` 9.3 CPU minutes (doc/fault_map.rst section 7).

@@ -55,6 +55,16 @@ Spots run in batches, one ngspice process a batch, on a process pool or on a
 dask.distributed cluster through `client.get_executor()`. `make coarse-map`
 runs the 1 um map at tt, 27 C, 1.8 V at 100 and 10 ns.
 
+The temperature and process monitor has its bias so far: `cells/monitor_bias`
+(schematic, symbol and netlist, no layout yet) gives the PTAT and
+constant-current copies for two rings, the regulated ring supply VRING and
+the skew drives V_GN and V_GP. Its benches in `benches/monitor/` measure the
+currents, VRING and the drives with their supply sensitivity (`bias.sp`), the
+start-up from a supply ramp (`startup.sp`) and the response to a 50 mV
+supply step (`supply_step.sp`). `signoff/monitor.toml` runs them on the
+schematic. The rings and the readout are not built yet, so the monitor's
+rows stay on `signoff/pending`. Its datasheet is `doc/monitor.rst`.
+
 The layout primitives of `taclight.primitives` each have a test cell with
 its own taps, signed off by `signoff/primitives.toml` and described in
 `doc/primitives.rst`: device_row, matched_pair (common centroid),
@@ -74,7 +84,7 @@ package with its dependencies from PyPI, among them laygo2 0.6.9 (pinned in
 copies the built netlists and LEF over the committed ones, and `make figures`
 renders the cell pictures of the datasheets with KLayout.
 
-Seven targets rewrite committed study results and run outside CI:
+Eight targets rewrite committed study results and run outside CI:
 
     make sizing          # sensor sizing study on schematic variants (about 50 CPU minutes)
     make characterise    # sensor benches on the extracted cell at every corner, temperature and supply
@@ -83,6 +93,10 @@ Seven targets rewrite committed study results and run outside CI:
     make datasheet       # specification table of doc/optical_sensor.rst from the last signoff run
     make fault-map       # 0.25 um fault map at tt and 1 um maps at sf, -40 C, 1.62 V and fs, 125 C, 1.98 V, with pictures
     make fault-map-benchmark  # six map spots in batches against one ngspice process a transient
+    make monitor-bias    # monitor bias benches at every corner, temperature and supply into doc/monitor_bias.csv (about 5 CPU minutes)
+
+`make monitor-headroom` prints the source-gate voltages that made the bias
+use pfet_01v8_lvt.
 
 The sensor's planted faults are patches in `tests/faults` (enlarged inverter
 gates, SN shorted to ground, the photodiode cut from SN), which the faults
@@ -119,6 +133,7 @@ the locked specification and are never edited here.
 | taclight/primitives | device row, matched pair, current mirror, tap row, guard ring, photodiode |
 | taclight/checks | own layout checks (cell size, guard ring, diode perimeter) |
 | taclight/laser | laser model: spot profile and pulse, junction map from GDS, decks and single-spot searches |
+| taclight/monitor | monitor bias runs over corners, settling measures, hand check and start-up check |
 | taclight/bench.py, hand_checks.py, datasheet.py, flipflop.py, fault_sizing.py | own ngspice runs, hand calculations of the sensor's figures, datasheet tables, the flip-flop bench's pair lines, the steps and tables of the enlarged-gate fault |
 | cells/NAME | schematic, netlist, layout generator and sizes; the sensor's symbol, LEF and Verilog |
 | benches/NAME | ngspice decks and scripts of each block's benches |
