@@ -133,7 +133,7 @@ fault-map-benchmark: $(MAP_INPUTS)
 	mv doc/fault_map_benchmark.txt.part doc/fault_map_benchmark.txt
 	@cat doc/fault_map_benchmark.txt
 
-# monitor bias benches on the schematic at every corner, temperature and supply (about 6 CPU minutes)
+# monitor bias benches on the schematic at every corner, temperature and supply (about 5 CPU minutes)
 monitor-bias: $(VENV)/ready build/netlist/monitor_bias.spice
 	$(PYTHON) -m taclight.monitor.bias --netlist build/netlist/monitor_bias.spice --table doc/monitor_bias.csv
 
@@ -225,7 +225,7 @@ junction-check: build/extracted/photodiode.spice
 	$(PYTHON) -m taclight.checks.junction_cap
 
 # 10 ns threshold, sense capacitance and least flip current of the characterisation tables, and the
-# laser benches, against hand calculations and second simulations
+# laser benches, and the monitor bias's PTAT current, VRING and drives, against hand calculations and second simulations
 hand-check: build/netlist/monitor_bias.spice build/extracted/optical_sensor.spice build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
             build/laser/alarm_spot.txt build/laser/flip_spot.txt
 	$(PYTHON) -m taclight.hand_checks
