@@ -42,7 +42,10 @@ DEVICE_NAMES = ("xmn1", "xmn2", "xmnd", "xmng", "xmpa", "xmpg", "xr1", "xrt", "x
 
 def sheet_resistance(pdk_root=None):
     """The kit's nominal res_xhigh_po sheet resistance, in ohm per square."""
-    path = Path(pdk_root or os.environ.get("PDK_ROOT", "")) / SHEET_FILE
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise HandCheckError("PDK_ROOT is not set")
+    path = Path(pdk_root) / SHEET_FILE
     if not path.is_file():
         raise HandCheckError(f"{path}: parameter file not found")
     found = SHEET_PARAMETER.search(path.read_text())
@@ -53,9 +56,9 @@ def sheet_resistance(pdk_root=None):
 
 def xhigh_resistance(sheet, width_um, length_um):
     """Body and two heads of a res_xhigh_po, as the kit's model draws them at its nominal corner."""
-    if width_um <= XHIGH_DW or length_um <= XHIGH_DL:
-        raise HandCheckError(f"resistor of {width_um} by {length_um} um is below the model's offsets")
     width = width_um - XHIGH_DW - XHIGH_CROWDING * max(0.69 - width_um, 0)
+    if width <= 0 or length_um <= XHIGH_DL:
+        raise HandCheckError(f"resistor of {width_um} by {length_um} um is below the model's offsets")
     return sheet * (length_um - XHIGH_DL) / width + 2 * XHIGH_HEAD / (width + XHIGH_HEAD_W)
 
 
@@ -104,6 +107,11 @@ def devices(path, names=DEVICE_NAMES):
     return found
 
 
+def strength(device):
+    """m W / L of a device, which sets its share of a mirror's current."""
+    return device["m"] * device["W"] / device["L"]
+
+
 # -----------------------------------------------------------------------------
 # Simulation at the point
 # -----------------------------------------------------------------------------
@@ -147,8 +155,7 @@ def check(netlist, figures, sheet):
     parts = devices(netlist)
     resistance = {name: xhigh_resistance(sheet, parts[name]["W"], parts[name]["L"])
                   for name in ("xr1", "xrt", "xrb", "xrgn", "xrgp")}
-    ratio = (parts["xmn2"]["m"] * parts["xmn2"]["W"] / parts["xmn2"]["L"]) / \
-            (parts["xmn1"]["m"] * parts["xmn1"]["W"] / parts["xmn1"]["L"])
+    ratio = strength(parts["xmn2"]) / strength(parts["xmn1"])
     lines = []
 
     # PTAT current of the core
@@ -164,13 +171,13 @@ def check(netlist, figures, sheet):
     lines.append(f"VRING {figures['vring']:.4f} V, VREF (1 + RT/RB) = {expected:.4f} V, ratio {got:.4f}")
 
     # V_GN: the PTAT copies into RGN
-    share = (parts["xmpg"]["m"] / parts["xmpa"]["m"]) * figures["id1"]
+    share = strength(parts["xmpg"]) / strength(parts["xmpa"]) * figures["id1"]
     expected = share * resistance["xrgn"]
     got = agree(figures["vgn"], expected, "V_GN", REFERENCE_TOLERANCE)
     lines.append(f"V_GN {figures['vgn']:.4f} V, {share * 1e9:.1f} nA in RGN = {expected:.4f} V, ratio {got:.4f}")
 
     # V_GP: the sunk copies through RGP below VRING
-    share = parts["xmng"]["m"] / parts["xmnd"]["m"] * figures["idd"]
+    share = strength(parts["xmng"]) / strength(parts["xmnd"]) * figures["idd"]
     expected = share * resistance["xrgp"]
     drop = figures["vring"] - figures["vgp"]
     got = agree(drop, expected, "V_GP", REFERENCE_TOLERANCE)
