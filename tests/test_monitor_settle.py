@@ -65,7 +65,7 @@ def test_waveforms_are_read_by_column_name(tmp_path):
 
 def test_ten_rows_are_enough_and_nine_are_not(tmp_path):
     assert len(settle.read_waveforms(write(tmp_path / "w.txt", rows(10)), settle.STARTUP_SIGNALS)["time"]) == 10
-    with pytest.raises(settle.SettleError, match="9 rows, fewer than 10"):
+    with pytest.raises(settle.SettleError, match="9 rows, at least 10 needed"):
         settle.read_waveforms(write(tmp_path / "w.txt", rows(9)), settle.STARTUP_SIGNALS)
 
 
@@ -85,16 +85,16 @@ def garble(row_edit=None, header=HEADER):
 
 @pytest.mark.parametrize("make, message", [
     (lambda path: path, "not found"),
-    (lambda path: text(path, ""), "empty waveform file"),
-    (lambda path: text(path, "\n  \n"), "empty waveform file"),
+    (lambda path: text(path, ""), "empty file"),
+    (lambda path: text(path, "\n  \n"), "empty file"),
     (garble(lambda t: [row.pop(4) for row in t], "time iptat iconst v(VRING) vgp_drop"), "no column v\\(VGN\\)"),
     (garble(lambda t: [row.pop(0) for row in t], "iptat iconst v(VRING) v(VGN) vgp_drop"), "no column time"),
-    (garble(lambda t: t[3].__setitem__(2, "1.2e-7x")), "line 5 is not numeric"),
-    (garble(lambda t: t[3].pop()), "line 5 has 5 values, not 6"),
-    (garble(lambda t: t[3].append(1.0)), "line 5 has 7 values, not 6"),
-    (garble(lambda t: t[4].__setitem__(0, 2e-6)), "time does not increase"),
+    (garble(lambda t: t[3].__setitem__(2, "1.2e-7x")), "line 5: '1.2e-7x' is not a number"),
+    (garble(lambda t: t[3].pop()), "line 5 has 5 fields, the header 6"),
+    (garble(lambda t: t[3].append(1.0)), "line 5 has 7 fields, the header 6"),
+    (garble(lambda t: t[4].__setitem__(0, 2e-6)), "not in ascending order"),
     (garble(lambda t: t[4].__setitem__(0, 3e-6)), "time does not increase"),
-    (garble(lambda t: t[3].__setitem__(1, "nan")), "line 5 holds a value that is not finite"),
+    (garble(lambda t: t[3].__setitem__(1, "nan")), "line 5: nan is not finite"),
     (garble(lambda t: t[3].__setitem__(3, "inf")), "not finite"),
 ])
 def test_missing_or_garbled_waveforms_fail(tmp_path, make, message):

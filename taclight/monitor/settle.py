@@ -3,8 +3,7 @@
 # Settling, ringing and stuck start-up from bench waveforms
 # =============================================================================
 
-import math
-from pathlib import Path
+from taclight.noise import NoiseError, read_columns
 
 STARTUP_SIGNALS = ("iptat", "iconst", "v(VRING)", "v(VGN)", "vgp_drop")
 STARTUP_NAMES = ("iptat", "iconst", "vring", "vgn", "vgp")
@@ -23,30 +22,10 @@ class SettleError(Exception):
 
 def read_waveforms(path, names, least_rows=10):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise SettleError(f"{path}: waveform file not found")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise SettleError(f"{path}: empty waveform file")
-    header, rows = lines[0], lines[1:]
-    missing = [name for name in ("time",) + tuple(names) if name not in header]
-    if missing:
-        raise SettleError(f"{path}: no column {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, row in enumerate(rows, 2):
-        if len(row) != len(header):
-            raise SettleError(f"{path}: line {number} has {len(row)} values, not {len(header)}")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise SettleError(f"{path}: line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SettleError(f"{path}: line {number} holds a value that is not finite")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    if len(rows) < least_rows:
-        raise SettleError(f"{path}: {len(rows)} rows, fewer than {least_rows}")
+    try:
+        columns = read_columns(path, ("time",) + tuple(names), least_rows)
+    except NoiseError as error:
+        raise SettleError(str(error)) from None
     times = columns["time"]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SettleError(f"{path}: time does not increase")

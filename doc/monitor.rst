@@ -1,0 +1,789 @@
+===============================
+Temperature and process monitor
+===============================
+
+.. sectnum::
+   :suffix: .
+
+Design
+======
+
+``monitor_bias`` is the bias of the temperature and process monitor. It gives the rings a PTAT current, a constant current, their regulated supply VRING and the gate drives of the skew modes, V_GN and V_GP. The cell is an xschem schematic and netlist under ``cells/monitor_bias`` and has no layout yet. The monitor's rings and readout are not built yet.
+
+The PTAT current comes from a beta multiplier. MN2 is eight times MN1 (K = 8) and has R1 in its source, and the loop carries n U_T ln(K) / R1. A cascoded pfet_01v8_lvt mirror closes the loop and copies the current in units of 100 nA. The CTAT current is the gate-source voltage of MA across the resistor RC. One PTAT unit and two CTAT units make the constant current, and RC is sized for zero slope at 27 C at tt. Each current leaves the cell twice, sourced from VPWR for the footer rail of a ring and sunk to VGND for its header rail. At tt, 27 C, 1.8 V the PTAT output is 200.1 nA and the constant current 328.1 nA (``make monitor-bias``).
+
+VRING is a linear regulator. Its reference is twice the constant current (two PTAT units and four CTAT units) in the resistor RV. An OTA drives a pfet_01v8_lvt pass device, and the divider RT, RB sets VRING to VREF (1 + RT/RB), 1.383 V at tt, 27 C, 1.8 V (``make monitor-bias``).
+
+V_GN and V_GP are the fixed gate-source voltages of the starving devices in MODE n and MODE p. V_GN is a PTAT current of 800 nA in RGN to VGND. V_GP is the drop across RGP, which carries 800 nA from VRING to the VGP port, where the header rail of MODE p sits. RGN and RGP are res_xhigh_po like R1, which makes each drive n U_T ln(K) times a resistor ratio (D41). Neither depends on the resistor or transistor corner, and both are proportional to absolute temperature. At tt, 1.8 V, V_GN is 0.635, 0.800 and 1.062 V at -40, 27 and 125 C (``make monitor-bias``).
+
+The start-up branch senses the loop current with MS2 against a weak pull-up. While the loop is off, its node SU rises and MS1 and MS6 pull the PMOS gate line VPG and the cascode gate VBPC low. Once the loop runs, MS2 holds SU low and the branch turns off. The cell has no enable input and runs whenever VPWR is up. The monitor's enable will be part of the top cell.
+
+The figures of this datasheet are simulated on the schematic at the locked corners with an ideal supply and cover the bias currents, VRING and the drives, but not mismatch (no Monte Carlo run yet), layout parasitics (no layout yet), the rings' own load on VRING (a resistor stands in for their supply current), the settling of the gate rails after a MODE change, or the libs.tech/ngspice model library.
+
+Ports
+=====
+
+The ports are listed below in netlist order. VPB is tied to VPWR and VNB to VGND in every bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Meaning
+   * - IPTAT_N
+     - output
+     - PTAT current sourced from VPWR by a cascoded lvt PMOS copy, into the footer-rail reference diode of a ring (NMOS to VGND)
+   * - IPTAT_P
+     - output
+     - PTAT current sunk to VGND by an NMOS copy (2/8 um), from the header-rail reference diode of a ring (PMOS from VRING)
+   * - ICONST_N
+     - output
+     - constant current, sourced as IPTAT_N
+   * - ICONST_P
+     - output
+     - constant current, sunk as IPTAT_P
+   * - VRING
+     - output
+     - regulated ring supply
+   * - VGN
+     - output
+     - skew drive of MODE n, V_GN above VGND
+   * - VGP
+     - output
+     - skew drive of MODE p, at V_GP below VRING
+   * - VPWR, VGND
+     - supply
+     - power and ground
+   * - VPB, VNB
+     - bulk
+     - n-well and substrate
+
+Devices and sizes
+=================
+
+NMOS devices are nfet_01v8. All PMOS mirrors and cascodes, the OTA load, the pass device and its compensation capacitor are pfet_01v8_lvt, and pfet_01v8 appears only in the start-up pull-up. All resistors are res_xhigh_po of W = 0.35 um, and the cell holds no ideal element. A PMOS mirror unit is a 2/8 um lvt device with a 4/1 um lvt cascode and carries 100 nA at tt, 27 C. The blocks are listed below with the instance names of the schematic and sizes as W/L in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Devices and sizes
+   * - PTAT core
+     - MN1 nfet 8/2. MN2 8 x nfet 8/2 (K = 8) with R1 (L = 45.7 um, 337 kOhm) in its source. PMOS mirror MPA, MPB of 2 units each with wide-swing cascodes MPAC, MPBC. NMOS cascode MNBC nfet 8/1 above MN2.
+   * - Cascode biases
+     - VBPC from MPX, an lvt 1/16 diode fed by MNX, a copy of MN1. VBNC from two stacked nfet 8/2 diodes MNY1, MNY2 fed by a PMOS copy, so that the drain of MN2 sits near that of MN1.
+   * - Start-up
+     - MS2 4 x nfet 8/2 with its gate on that of MN1. Pull-up of three pfet_01v8 0.42/15 in series. MS1 (on VPG) and MS6 (on VBPC) nfet 0.42/15.
+   * - NMOS copy source
+     - MND nfet 2/8 diode fed by 2 PTAT units. Copies XMNO1 (IPTAT_P), XMT (OTA tail, 2 copies) and XMNG (VGP, 4 copies).
+   * - CTAT current
+     - MA nfet 4/2 biased by 2 PTAT units. Follower MB 2 x nfet 4/1 puts Vgs(MA) across RC (L = 155 um). The drain current of MB, about 460 nA, is the CTAT reference VPC of 4 lvt units with a wide-swing cascode. XCY nfet 4/4 gate capacitor on node cy.
+   * - Constant current
+     - ICONST_N is 1 PTAT unit and 2 CTAT units of the 4-unit CTAT diode. ICONST_P through the diode MNK, fed likewise.
+   * - Ring supply
+     - VREF from 2 PTAT units and 4 CTAT units in RV (L = 184 um). OTA with nfet 4/1 pair, lvt 4/2 load and a tail of 2 x 2/8 copies of MND (400 nA). Pass device lvt 4/1 x 2. Divider RT, RB (L = 219 um and 394 um). XCC lvt 16/16 x 3 gate capacitor from the pass gate PG to VPWR. XCL nfet 4/4 on VRING.
+   * - Drives
+     - V_GN from 8 PTAT units (800 nA) in RGN (L = 135.6 um, about 1 MOhm) to VGND. V_GP from 4 copies of MND (800 nA) sunk through RGP (L = 135.7 um) from VRING.
+
+The start-up pulls the cascode gate VBPC as well as VPG, because a first version that pulled only VPG stayed at zero current at every corner with the cascodes held off. The pull-up devices are 15 um long because 0.42/20 um devices stopped every ss run (D45). MS1 and MS6 are 15 um long as well. At 20 um they failed the operating point at t = 0 at ss, and at 8 um they overshot the core current and slowed VRING.
+
+The regulator is compensated at the pass gate, which is the dominant pole. A Miller capacitor across the pass device would see only 0.2 V, where a MOS capacitor gives a few fF. The pass device trades dropout against ringing. In the bias bench a 2 um pass device let VRING move 10.7 mV over the supply at fs, 125 C (dropout at 1.62 V), and in the supply step bench a 6 um device rang. W = 4 um with three 16/16 capacitors meets both.
+
+On libs.tech/combined, as ngspice evaluates it, res_xhigh_po has no temperature coefficient. The model writes the body resistance as an expression, and ngspice applies no tc1 or tc2 to it. A 342 um resistor simulates 2.5224 MOhm at -40, 27 and 125 C. res_high_po does change, by +0.51e-3/K. The -1.5e-3/K given for xhigh in architecture section 10.1 is therefore not what the models simulate. The PTAT current is n U_T ln(K) / R with R flat, and IPTAT_N rises 1.67 times from -40 to 125 C at tt, 1.8 V (``make monitor-bias``). The CTAT current is Vgs / R, whose slope is that of the NMOS Vgs alone.
+
+VRING is built on the constant current in RV and is flat in temperature, to keep the headroom of the rings at -40 C and the dropout of the regulator at 125 C and 1.62 V. At tt, 1.8 V it is 1.391 V at -40 C and 1.397 V at 125 C (``make monitor-bias``). A reference built only from resistor ratios and n U_T would be PTAT, 0.9 V at -40 C for 1.45 V at 125 C. A flat reference needs the CTAT Vgs, which moves with the transistor corner, and VRING departs from tt as a result (section 7).
+
+The PMOS devices are lvt for headroom at -40 C and 1.62 V. ``make monitor-headroom`` prints the gate-source voltage of 4/4 um devices at 200 nA and -40 C over the corners, given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Device
+     - abs(Vgs) at 200 nA, -40 C
+   * - pfet_01v8
+     - 1.13 to 1.21 V
+   * - pfet_01v8_lvt
+     - 0.50 to 0.77 V
+   * - nfet_01v8
+     - 0.57 to 0.62 V
+
+A core branch of a PMOS diode, a cascode and the NMOS side needs about Vsg + 0.1 V + 0.1 V + Vgs. With the standard PMOS that is 1.21 + 0.2 + 0.62 = 2.03 V, more than the 1.62 V supply.
+
+Characterisation
+================
+
+Benches
+-------
+
+``make monitor-bias`` (``taclight/monitor/bias.py``) runs the three decks of ``benches/monitor/`` on the schematic netlist of the cell with the libs.tech/combined models. It covers the five process corners (ss with res and cap high, ff with res and cap low), -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, 135 runs in 33.8 s of wall time and 264 s of ngspice CPU on 8 cores. It writes ``doc/monitor_bias.csv`` with the departure of each figure from tt at the same temperature and supply. It fails if the supply sensitivity of a current or the spread of a voltage over the supply exceeds its limit, or if a step rings. The decks are described below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Deck
+     - Method
+   * - ``bias.sp``
+     - The load is two rings' worth of mirror inputs, footer diodes nfet 4/16 on IPTAT_N and ICONST_N and header diodes lvt 4/16 from VRING on IPTAT_P and ICONST_P, and a 700 kOhm resistor for the rings' supply current (2 uA at 1.4 V). The supply ramps to 1.62 V, settles by 24 us and rises to 1.98 V in 90 mV steps of 6 us. Figures are read at the end of each step. A supply sensitivity is the change from 1.62 to 1.98 V over the value at the point, per volt. A spread is the greatest less the least value of the five steps. The slope of the constant current comes from two runs at the temperature of the point less and plus 1 K.
+   * - ``startup.sp``
+     - The supply ramps from 0 V in 1 us and the run lasts 30 us. ``settle_post.py`` (``taclight/monitor/settle.py``) takes for IPTAT (the current of the footer diode), ICONST, VRING, V_GN and V_GP the time after which each stays within 0.5 % of its final value, and bias_settle_us is the largest. The run fails if an output has not settled 5 us before the end, or if IPTAT or ICONST ends below 50 nA or VRING below 1 V (the leakage state of D25).
+   * - ``supply_step.sp``
+     - The same start, then a 50 mV supply step in 1 ns at 15 us, up from 1.62 V and down from 1.8 and 1.98 V, with the run ending at 25 us. step_settle_us is the time after which an output stays within 1 % of its final value, step_rings counts its returns past the 1 % band once back inside, and step_peak_pct is its largest excursion.
+
+All runs are transients from all nodes at 0 V (uic), because a .dc sweep or .op lands in false states of the res_xhigh_po model under the start-up file of signoff.
+
+Currents
+--------
+
+The currents at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) are given below with their departure from tt and their supply sensitivity. The limit on supply sensitivity is 2 %/V for each current. IPTAT moves 0.14 to 0.28 %/V and ICONST 0.11 to 0.24 %/V over all 45 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 12 14 14 12 14 14
+
+   * - Process
+     - Temp (C)
+     - IPTAT (nA)
+     - IPTAT from tt (%)
+     - IPTAT supply (%/V)
+     - ICONST (nA)
+     - ICONST from tt (%)
+     - ICONST supply (%/V)
+   * - tt
+     - -40
+     - 158.8
+     - 0.0
+     - 0.25
+     - 330.0
+     - 0.0
+     - 0.21
+   * - tt
+     - 27
+     - 200.1
+     - 0.0
+     - 0.17
+     - 328.1
+     - 0.0
+     - 0.13
+   * - tt
+     - 125
+     - 265.6
+     - 0.0
+     - 0.19
+     - 331.6
+     - 0.0
+     - 0.16
+   * - ss
+     - -40
+     - 137.2
+     - -13.6
+     - 0.28
+     - 290.8
+     - -11.9
+     - 0.24
+   * - ss
+     - 27
+     - 173.1
+     - -13.5
+     - 0.19
+     - 288.7
+     - -12.0
+     - 0.14
+   * - ss
+     - 125
+     - 229.5
+     - -13.6
+     - 0.15
+     - 290.3
+     - -12.5
+     - 0.13
+   * - ff
+     - -40
+     - 188.2
+     - +18.5
+     - 0.23
+     - 383.6
+     - +16.3
+     - 0.19
+   * - ff
+     - 27
+     - 236.8
+     - +18.4
+     - 0.17
+     - 382.1
+     - +16.5
+     - 0.13
+   * - ff
+     - 125
+     - 316.0
+     - +19.0
+     - 0.20
+     - 389.9
+     - +17.6
+     - 0.17
+   * - sf
+     - -40
+     - 158.8
+     - 0.0
+     - 0.28
+     - 317.6
+     - -3.8
+     - 0.23
+   * - sf
+     - 27
+     - 200.0
+     - 0.0
+     - 0.18
+     - 315.7
+     - -3.8
+     - 0.14
+   * - sf
+     - 125
+     - 264.6
+     - -0.4
+     - 0.14
+     - 318.1
+     - -4.1
+     - 0.11
+   * - fs
+     - -40
+     - 158.8
+     - 0.0
+     - 0.23
+     - 342.4
+     - +3.8
+     - 0.23
+   * - fs
+     - 27
+     - 200.4
+     - +0.1
+     - 0.20
+     - 340.8
+     - +3.9
+     - 0.17
+   * - fs
+     - 125
+     - 271.1
+     - +2.1
+     - 0.20
+     - 350.6
+     - +5.7
+     - 0.17
+
+At ss and ff the resistor corner sets the departures. Over all supplies and temperatures IPTAT departs -13.6 to -13.5 % at ss and +18.4 to +19.0 % at ff, and ICONST -12.5 to -11.9 % and +16.2 to +17.6 %. At sf and fs IPTAT departs -0.4 to 0.0 % and 0.0 to +2.1 %, and ICONST -4.1 to -3.8 % and +3.8 to +5.7 %, because the CTAT half follows Vgs(MA).
+
+Voltages
+--------
+
+VRING, V_GN and V_GP at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) are given below with their departure from tt and their spread over 1.62 to 1.98 V. The limit on the spread is 8 mV. The largest spreads are 2.52 mV for VRING, 1.78 mV for V_GN and 0.86 mV for V_GP, all at fs, 125 C, 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 9 9 9 9 9 9 9 9 9
+
+   * - Process
+     - Temp (C)
+     - VRING (V)
+     - VRING from tt (mV)
+     - VRING over supply (mV)
+     - V_GN (V)
+     - V_GN from tt (mV)
+     - V_GN over supply (mV)
+     - V_GP (V)
+     - V_GP from tt (mV)
+     - V_GP over supply (mV)
+   * - tt
+     - -40
+     - 1.3906
+     - 0.0
+     - 1.5
+     - 0.6351
+     - 0.0
+     - 0.6
+     - 0.6397
+     - 0.0
+     - 0.6
+   * - tt
+     - 27
+     - 1.3827
+     - 0.0
+     - 1.1
+     - 0.8001
+     - 0.0
+     - 0.5
+     - 0.7999
+     - 0.0
+     - 0.5
+   * - tt
+     - 125
+     - 1.3971
+     - 0.0
+     - 1.3
+     - 1.0619
+     - 0.0
+     - 1.2
+     - 1.0536
+     - 0.0
+     - 0.8
+   * - ss
+     - -40
+     - 1.4088
+     - +18.2
+     - 1.9
+     - 0.6312
+     - -3.9
+     - 0.6
+     - 0.6364
+     - -3.3
+     - 0.7
+   * - ss
+     - 27
+     - 1.3990
+     - +16.3
+     - 1.2
+     - 0.7961
+     - -4.0
+     - 0.6
+     - 0.7962
+     - -3.7
+     - 0.6
+   * - ss
+     - 125
+     - 1.4068
+     - +9.7
+     - 1.2
+     - 1.0553
+     - -6.6
+     - 0.9
+     - 1.0474
+     - -6.3
+     - 0.6
+   * - ff
+     - -40
+     - 1.3743
+     - -16.3
+     - 1.3
+     - 0.6398
+     - +4.7
+     - 0.5
+     - 0.6439
+     - +4.1
+     - 0.6
+   * - ff
+     - 27
+     - 1.3689
+     - -13.8
+     - 1.0
+     - 0.8051
+     - +4.9
+     - 0.5
+     - 0.8045
+     - +4.6
+     - 0.5
+   * - ff
+     - 125
+     - 1.3952
+     - -1.9
+     - 1.5
+     - 1.0740
+     - +12.1
+     - 1.7
+     - 1.0654
+     - +11.7
+     - 0.8
+   * - sf
+     - -40
+     - 1.3382
+     - -52.4
+     - 1.6
+     - 0.6350
+     - -0.1
+     - 0.6
+     - 0.6389
+     - -0.9
+     - 0.7
+   * - sf
+     - 27
+     - 1.3305
+     - -52.2
+     - 1.0
+     - 0.8000
+     - -0.2
+     - 0.6
+     - 0.7989
+     - -0.9
+     - 0.5
+   * - sf
+     - 125
+     - 1.3404
+     - -56.7
+     - 0.9
+     - 1.0580
+     - -3.9
+     - 0.9
+     - 1.0478
+     - -5.8
+     - 0.6
+   * - fs
+     - -40
+     - 1.4430
+     - +52.4
+     - 1.7
+     - 0.6353
+     - +0.1
+     - 0.5
+     - 0.6406
+     - +0.9
+     - 0.6
+   * - fs
+     - 27
+     - 1.4359
+     - +53.2
+     - 1.4
+     - 0.8013
+     - +1.2
+     - 0.6
+     - 0.8018
+     - +1.9
+     - 0.6
+   * - fs
+     - 125
+     - 1.4731
+     - +76.0
+     - 2.5
+     - 1.0841
+     - +22.2
+     - 1.8
+     - 1.0771
+     - +23.5
+     - 0.9
+
+Over all supplies VRING departs from tt by -56.8 mV (sf, 125 C, 1.98 V) to +76.1 mV (fs, 125 C, 1.98 V), V_GN by -6.7 to +22.2 mV and V_GP by -6.3 to +23.5 mV (fs, 125 C, 1.98 V).
+
+Slope of the constant current
+-----------------------------
+
+The slope of the constant current at 27 C, 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below for each process corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Process
+     - ICONST slope at 27 C (%/K)
+   * - tt
+     - -0.0024
+   * - ss
+     - -0.0049
+   * - ff
+     - +0.0017
+   * - sf
+     - -0.0025
+   * - fs
+     - +0.0021
+
+Start-up and supply step
+------------------------
+
+All start-up runs of ``make monitor-bias`` start, with both currents above 50 nA and VRING above 1 V at the end. The settling time after the 1 us supply ramp from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below as the worse of the 1.62 and 1.98 V runs, with the output that set it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 25 20 25
+
+   * - Process
+     - Temp (C)
+     - bias_settle (us)
+     - Supply (V)
+     - Set by
+   * - tt
+     - -40
+     - 7.71
+     - 1.62
+     - V_GP
+   * - tt
+     - 27
+     - 8.17
+     - 1.62
+     - V_GP
+   * - tt
+     - 125
+     - 8.13
+     - 1.62
+     - V_GP
+   * - ss
+     - -40
+     - 8.04
+     - 1.62
+     - V_GP
+   * - ss
+     - 27
+     - 8.57
+     - 1.62
+     - V_GP
+   * - ss
+     - 125
+     - 8.73
+     - 1.62
+     - V_GP
+   * - ff
+     - -40
+     - 7.42
+     - 1.62
+     - V_GP
+   * - ff
+     - 27
+     - 7.77
+     - 1.62
+     - V_GP
+   * - ff
+     - 125
+     - 7.49
+     - 1.62
+     - V_GP
+   * - sf
+     - -40
+     - 7.30
+     - 1.62
+     - V_GP
+   * - sf
+     - 27
+     - 7.75
+     - 1.62
+     - V_GP
+   * - sf
+     - 125
+     - 7.91
+     - 1.62
+     - V_GP
+   * - fs
+     - -40
+     - 8.40
+     - 1.62
+     - VRING
+   * - fs
+     - 27
+     - 8.79
+     - 1.62
+     - VRING
+   * - fs
+     - 125
+     - 10.19
+     - 1.62
+     - VRING
+
+The response to the 50 mV supply step from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below as the worst value of each process corner over temperature and supply. No output rings at any point, and all outputs are back within 1 % after at most 0.66 us (fs, 125 C, 1.62 V). The largest excursion, 5.88 % on V_GN at sf, -40 C, 1.62 V, is the fast edge of the step coupling through.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 24 12 14 24
+
+   * - Process
+     - step_settle (us)
+     - Where
+     - step_rings
+     - step_peak (%)
+     - Where
+   * - tt
+     - 0.30
+     - VRING, 125 C, 1.62 V
+     - 0
+     - 5.75
+     - V_GN, -40 C, 1.62 V
+   * - ss
+     - 0.34
+     - VRING, 125 C, 1.62 V
+     - 0
+     - 5.64
+     - V_GN, -40 C, 1.62 V
+   * - ff
+     - 0.28
+     - VRING, 125 C, 1.62 V
+     - 0
+     - 5.86
+     - V_GN, -40 C, 1.62 V
+   * - sf
+     - 0.24
+     - VRING, 125 C, 1.62 V
+     - 0
+     - 5.88
+     - V_GN, -40 C, 1.62 V
+   * - fs
+     - 0.66
+     - VRING, 125 C, 1.62 V
+     - 0
+     - 5.60
+     - V_GN, -40 C, 1.62 V
+
+Supply current
+--------------
+
+The supply current at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below. It includes the 2 uA ring stand-in and the four mirror inputs of ``bias.sp``. Over all 45 points it runs from 6.88 to 10.84 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Process
+     - At -40 C (uA)
+     - At 27 C (uA)
+     - At 125 C (uA)
+   * - tt
+     - 7.56
+     - 8.23
+     - 9.39
+   * - ss
+     - 6.88
+     - 7.45
+     - 8.43
+   * - ff
+     - 8.50
+     - 9.30
+     - 10.73
+   * - sf
+     - 7.35
+     - 8.02
+     - 9.15
+   * - fs
+     - 7.77
+     - 8.44
+     - 9.76
+
+Hand checks
+===========
+
+Four figures are compared with hand calculations at tt, 27 C, 1.8 V by ``make hand-check`` (``taclight/monitor/hand_check.py``). The PTAT current must agree within 10 % and each voltage within 3 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 50 14
+
+   * - Figure
+     - Simulated
+     - Hand calculation
+     - Ratio
+   * - PTAT core current
+     - 200.09 nA
+     - 199.84 nA, n U_T ln(K) / R1 with n = 1.252 (1 + gmbs/gm of MN1 from the run), K = 8 from the netlist and R1 = 336.9 kOhm from the kit's 2000 Ohm/sq and the model's geometry
+     - 1.001
+   * - VRING
+     - 1.3827 V
+     - 1.3849 V, VREF (1 + RT/RB)
+     - 0.998
+   * - V_GN
+     - 0.8001 V
+     - 0.8003 V, 800.4 nA in RGN
+     - 1.000
+   * - V_GP
+     - 0.7998 V
+     - 0.8009 V, 800.3 nA in RGP
+     - 0.999
+
+Hold-out cases
+==============
+
+The hold-out designs of architecture sections 10.1 and 10.2.1 broke in the cases below. Each is answered with the figure of this design from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Case
+     - Hold-out
+     - This design
+   * - start-up at 125 C and from 0 V
+     - The first design stayed in its 5 to 8 nA leakage state for 30 us at 125 C at every corner. The second settled within 2 % in 7.3 us at 30 of 30 points.
+     - Every run starts. The bias settles within 0.5 % in 6.78 to 10.19 us at every corner, at -40, 27 and 125 C and at 1.62 and 1.98 V. The slowest point is over 10 us (section 7).
+   * - CTAT loop
+     - relaxation oscillation between 79 and 1660 nA after power-up at tt, 27 C, 1.98 V
+     - XCY compensates the loop. ICONST settles within 0.5 % in 5.54 to 7.75 us, and no output rings after a supply step.
+   * - supply sensitivity
+     - PTAT 6 to 10 %/V and the constant current up to 55 %/V at -40 C, 1.62 V in the first design, at most 2.2 %/V in the second
+     - IPTAT 0.14 to 0.28 %/V and ICONST 0.11 to 0.24 %/V, with cascoded lvt mirrors.
+   * - supply current
+     - 1.5 to 2.5 uA of bias, 2.7 to 6.8 uA with both rings
+     - 6.88 to 10.84 uA with the 2 uA ring stand-in and the four mirror inputs, against the 20 uA stretch row of the whole monitor.
+   * - slope of the constant current
+     - moved by about 0.02 %/K at sf and fs in the second design
+     - -0.0049 to +0.0021 %/K at 27 C, 1.8 V over the five corners.
+   * - supply dependence of the skew reading through VRING
+     - classes overlapped over supply
+     - VRING spreads at most 2.52 mV over 1.62 to 1.98 V, V_GN 1.78 mV and V_GP 0.86 mV. VRING departs from tt by -56.8 to +76.1 mV (section 7). V_GN is referred to VGND and V_GP to VRING, and the current of the driven device does not follow VRING. The sensitivity of the reading to VRING is measured with the rings.
+   * - ring oscillation
+     - MODE n and p jittered 40 to 94 %, and MODE n stopped at fs, 125 C, 1.98 V in the second design
+     - rings or readout issue, not built yet
+   * - temperature error after one trim
+     - -13 to +15 C from supply alone in the first design, 9.3 C worst in the second
+     - rings or readout issue, not built yet
+   * - mismatch, 40 seeds at tt
+     - count ratio sigma 9 % and 10.7 %
+     - rings or readout issue, not built yet
+   * - CPU
+     - 0.5 to 3 s and 2.5 s per simulated us
+     - rings or readout issue, not built yet
+
+Open items
+==========
+
+The bias misses the items below. The figures are from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Item
+     - Figure
+     - Limit
+   * - VRING departure from tt
+     - -56.8 mV (sf, 125 C, 1.98 V) to +76.1 mV (fs, 125 C, 1.98 V)
+     - 8 mV (architecture section 10.2, D38)
+   * - V_GN departure from tt at 125 C
+     - +11.7 to +12.1 mV at ff, +21.7 to +22.2 mV at fs
+     - 8 mV, or a trim at 27 C (architecture section 10.2)
+   * - V_GP departure from tt at 125 C
+     - +11.7 to +11.8 mV at ff, +23.4 to +23.5 mV at fs
+     - 8 mV, or a trim at 27 C (architecture section 10.2)
+   * - bias_settle
+     - 10.19 us at fs, 125 C, 1.62 V, set by VRING, and 10.21 us in ``signoff run signoff/monitor.toml``
+     - 10 us for the period of the whole monitor (startup row)
+   * - drive output impedance
+     - about 1 MOhm (V_GN of 0.8003 V for 800.4 nA in RGN, ``make hand-check``)
+     - settling after a MODE change (D36)
+
+The CTAT half of VRING is Vgs(MA), which moves with the transistor corner. VRING reads low at sf and high at fs. The startup row asks for the ring period within 1 % in 10 us, and the bias alone already takes longer at fs, 125 C, 1.62 V, which leaves the rings no time. A gate rail of seven footers on a 1 MOhm drive takes time to settle after a MODE change (D36). The rings must blank the count for that time or buffer the drives.
+
+Sign-off
+========
+
+``signoff run signoff/monitor.toml`` runs the three benches on the schematic netlist. The monitor has no layout and could not meet binding rows. The bias is held to the stretch rows below, which are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 16 30
+
+   * - Row
+     - Figure
+     - Limit
+     - Points
+   * - bias_iptat_supply
+     - ``bias.iptat_supply_pct_v``
+     - -2 to 2 %/V
+     - 15, each corner at -40, 27 and 125 C
+   * - bias_vring_supply
+     - ``bias.vring_supply_mv``
+     - 8 mV
+     - 15, each corner at -40, 27 and 125 C
+   * - bias_settle
+     - ``startup.bias_settle_us``
+     - 10 us
+     - 30, each corner at -40, 27 and 125 C and 1.62 and 1.98 V
+   * - bias_step_rings
+     - ``supply_step.step_rings``
+     - 0
+     - 30, each corner at -40, 27 and 125 C and 1.62 and 1.98 V
+
+bias_settle is missed in that run at fs, 125 C, 1.62 V (10.21 us). The locked rows of the monitor (temperature_error, skew_margin, startup and their mismatch and stretch forms) stay on ``signoff/pending``. Only a run whose last line is ``SIGNOFF PASS`` is signed off.
