@@ -80,7 +80,7 @@ NMOS devices are nfet_01v8. All PMOS mirrors and cascodes, the OTA load, the pas
    * - NMOS copy source
      - MND nfet 2/8 diode fed by 2 PTAT units. Copies XMNO1 (IPTAT_P), XMT (OTA tail, 2 copies) and XMNG (VGP, 4 copies).
    * - CTAT current
-     - MA nfet 4/2 biased by 2 PTAT units. Follower MB 2 x nfet 4/1 puts Vgs(MA) across RC (L = 155 um). The drain current of MB, about 460 nA, is the CTAT reference VPC of 4 lvt units with a wide-swing cascode. XCY nfet 4/4 gate capacitor on node cy.
+     - MA nfet 4/2 biased by 2 PTAT units. Follower MB 2 x nfet 4/1 puts Vgs(MA) across RC (L = 155 um). The drain current of MB, about 460 nA at tt, 27 C, is the CTAT reference VPC of 4 lvt units with a wide-swing cascode. XCY nfet 4/4 gate capacitor on node cy.
    * - Constant current
      - ICONST_N is 1 PTAT unit and 2 CTAT units of the 4-unit CTAT diode. ICONST_P through the diode MNK, fed likewise.
    * - Ring supply
@@ -88,11 +88,11 @@ NMOS devices are nfet_01v8. All PMOS mirrors and cascodes, the OTA load, the pas
    * - Drives
      - V_GN from 8 PTAT units (800 nA) in RGN (L = 135.6 um, about 1 MOhm) to VGND. V_GP from 4 copies of MND (800 nA) sunk through RGP (L = 135.7 um) from VRING.
 
-The start-up pulls the cascode gate VBPC as well as VPG, because a first version that pulled only VPG stayed at zero current at every corner with the cascodes held off. The pull-up devices are 15 um long because 0.42/20 um devices stopped every ss run (D45). MS1 and MS6 are 15 um long as well. At 20 um they failed the operating point at t = 0 at ss, and at 8 um they overshot the core current and slowed VRING.
+The start-up pulls the cascode gate VBPC as well as VPG, because a version that pulled only VPG stayed at zero current with the cascodes held off. The planted fault of section 8 ties MS6's gate to VGND and shows the same. The pull-up devices are 15 um long because 0.42/20 um devices stopped every ss run (D45). MS1 and MS6 are 15 um long as well, since longer devices failed the operating point at t = 0 at ss and shorter ones overshot the core current and slowed VRING.
 
-The regulator is compensated at the pass gate, which is the dominant pole. A Miller capacitor across the pass device would see only 0.2 V, where a MOS capacitor gives a few fF. The pass device trades dropout against ringing. In the bias bench a 2 um pass device let VRING move 10.7 mV over the supply at fs, 125 C (dropout at 1.62 V), and in the supply step bench a 6 um device rang. W = 4 um with three 16/16 capacitors meets both.
+The regulator is compensated at the pass gate, which is the dominant pole. A Miller capacitor across the pass device would see only about 0.2 V, where a MOS capacitor gives almost no capacitance. The pass device trades dropout against ringing. A narrower device let VRING sag at 1.62 V at fs, 125 C, and a wider one rang after a supply step, so the cell uses 4/1 um devices with three 16/16 um capacitors.
 
-On libs.tech/combined, as ngspice evaluates it, res_xhigh_po has no temperature coefficient. The model writes the body resistance as an expression, and ngspice applies no tc1 or tc2 to it. A 342 um resistor simulates 2.5224 MOhm at -40, 27 and 125 C. res_high_po does change, by +0.51e-3/K. The -1.5e-3/K given for xhigh in architecture section 10.1 is therefore not what the models simulate. The PTAT current is n U_T ln(K) / R with R flat, and IPTAT_N rises 1.67 times from -40 to 125 C at tt, 1.8 V (``make monitor-bias``). The CTAT current is Vgs / R, whose slope is that of the NMOS Vgs alone.
+On libs.tech/combined, as ngspice evaluates it, res_xhigh_po has no temperature coefficient. The model writes the body resistance as an expression, and ngspice applies no tc1 or tc2 to it. ``make monitor-headroom`` gives 2.5223, 2.5224 and 2.5223 MOhm for a 0.35 by 342 um res_xhigh_po at -40, 27 and 125 C at tt, while a res_high_po of the same size goes from 331.5 to 362.2 kOhm. The -1.5e-3/K given for xhigh in architecture section 10.1 is therefore not what the models simulate. The PTAT current is n U_T ln(K) / R with R flat, and IPTAT_N rises 1.67 times from -40 to 125 C at tt, 1.8 V (``make monitor-bias``). The CTAT current is Vgs / R, whose slope is that of the NMOS Vgs alone.
 
 VRING is built on the constant current in RV and is flat in temperature, to keep the headroom of the rings at -40 C and the dropout of the regulator at 125 C and 1.62 V. At tt, 1.8 V it is 1.391 V at -40 C and 1.397 V at 125 C (``make monitor-bias``). A reference built only from resistor ratios and n U_T would be PTAT, 0.9 V at -40 C for 1.45 V at 125 C. A flat reference needs the CTAT Vgs, which moves with the transistor corner, and VRING departs from tt as a result (section 7).
 
@@ -752,14 +752,14 @@ The bias misses the items below. The figures are from ``make monitor-bias`` (lib
      - 10 us for the period of the whole monitor (startup row)
    * - drive output impedance
      - about 1 MOhm (V_GN of 0.8003 V for 800.4 nA in RGN, ``make hand-check``)
-     - settling after a MODE change (D36)
+     - none yet, set with the rings (D36)
 
 The CTAT half of VRING is Vgs(MA), which moves with the transistor corner. VRING reads low at sf and high at fs. The startup row asks for the ring period within 1 % in 10 us, and the bias alone already takes longer at fs, 125 C, 1.62 V, which leaves the rings no time. A gate rail of seven footers on a 1 MOhm drive takes time to settle after a MODE change (D36). The rings must blank the count for that time or buffer the drives.
 
 Sign-off
 ========
 
-``signoff run signoff/monitor.toml`` runs the three benches on the schematic netlist. The monitor has no layout and could not meet binding rows. The bias is held to the stretch rows below, which are printed and gate nothing.
+``signoff run signoff/monitor.toml`` runs the three benches on the schematic netlist. A binding row cannot be met before the monitor has a layout, so the bias's rows below are stretch rows, which are printed and gate nothing. The bias is held to its limits by ``make monitor-bias``, which fails on any miss of supply sensitivity, supply spread or ringing, and by the own checks of ``make test``: ``make hand-check`` (section 5) and ``make monitor-startup-check``, which runs the start-up bench at tt, 125 C, ss, -40 C and fs, 125 C, all at 1.62 V, and fails if a run ends in the leakage state or does not settle.
 
 .. list-table::
    :header-rows: 1
@@ -786,4 +786,4 @@ Sign-off
      - 0
      - 30, each corner at -40, 27 and 125 C and 1.62 and 1.98 V
 
-bias_settle is missed in that run at fs, 125 C, 1.62 V (10.21 us). The locked rows of the monitor (temperature_error, skew_margin, startup and their mismatch and stretch forms) stay on ``signoff/pending``. Only a run whose last line is ``SIGNOFF PASS`` is signed off.
+bias_settle is missed in that run at fs, 125 C, 1.62 V (10.21 us). The planted fault startup_cascode_gate_held (``tests/faults/startup_cascode_gate_held.patch``) ties the gate of MS6 to VGND in the schematic and netlist, and ``make monitor-startup-check`` must then fail with the leakage state. The faults check of the same run applies it to a copy of the project. The locked rows of the monitor (temperature_error, skew_margin, startup and their mismatch and stretch forms) stay on ``signoff/pending``. Only a run whose last line is ``SIGNOFF PASS`` is signed off.

@@ -1,6 +1,6 @@
 # =============================================================================
 # taclight/monitor/headroom.py
-# PMOS and NMOS diode voltages at -40 C over corners
+# Diode voltages at -40 C and resistors over temperature
 # =============================================================================
 
 import os
@@ -18,6 +18,23 @@ TEMP = -40
 VDD = 1.62
 
 
+RESISTORS = """* resistors over temperature
+.param vdd = 0.9
+Vx       x        0        {vdd}
+XRX      x        0        0        sky130_fd_pr__res_xhigh_po W=0.35 L=342
+Vh       h        0        {vdd}
+XRH      h        0        0        sky130_fd_pr__res_high_po  W=0.35 L=342
+.control
+set num_threads = 1
+op
+let r_xhigh = -v(x) / i(vx)
+let r_high = -v(h) / i(vh)
+print r_xhigh r_high
+.endc
+.end
+"""
+
+
 def main():
     netlist = ROOT / "cells" / "monitor_bias" / "monitor_bias.spice"
     print(f"4/4 um diodes at 200 nA, {TEMP} C (make monitor-headroom)")
@@ -32,6 +49,18 @@ def main():
                 return 1
             total = figures["vsg_std"] + figures["vgs_n"]
             print(f"{process:8s} {figures['vsg_std']:10.3f} {figures['vsg_lvt']:10.3f} {figures['vgs_n']:10.3f}  {total:.3f}")
+
+        # The resistor types over temperature, 0.35 by 342 um at tt
+        print("0.35 by 342 um resistors at tt, 0.9 V across (make monitor-headroom)")
+        print(f"{'temp':>6s} {'xhigh_po':>12s} {'high_po':>12s}")
+        for temp in (-40, 27, 125):
+            try:
+                text = bias.compose(RESISTORS, netlist, "tt", temp, 0.9)
+                figures = bench.run(text, Path(folder) / f"r{temp}", ("r_xhigh", "r_high"))
+            except (bias.BiasError, bench.BenchError) as error:
+                print(f"error: {error}", file=sys.stderr)
+                return 1
+            print(f"{temp:6d} {figures['r_xhigh'] / 1e6:10.4f} M {figures['r_high'] / 1e3:10.2f} k")
     return 0
 
 

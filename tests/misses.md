@@ -8,7 +8,7 @@ files this project cannot change.
 | ../shared/design-review.md D29 | Each square micrometre of p+ to n-well junction is said to add about 1 fF to the 2.7 fF on SN and to raise the 10 ns threshold by about a third at fs, 125 C. Architecture 5.4 now gives the measured 0.6 fF, but D29 still says 1 fF. The sizing study measured 2.23 fF of SN capacitance at the minimum area (0.12 um2) and 2.75 fF at 1.0 um2 (MP at twice MN, MS 1.5 um, fs, 125 C, 1.98 V, `make sizing`), about 0.6 fF per um2 at the dark point, where the junction is reverse biased by about 2 V. | sizing study |
 | ../shared/architecture.md 8, ../shared/design-review.md D4 | SN's noise within one 10 us period is said to behave as a random walk. On the extracted cell at 27 C and below, a white floor dominates both integrals instead: MP's channel noise coupled through the inverter's gate-drain capacitance and the thermal noise of MS's drain resistance, flat at SN to 1 to 10 GHz, about 0.2 mV rms (tt, 27 C, 1.8 V: MP 64 %, MS 35 %, MD 0.5 % of the 10 us integral). MD's random walk dominates only at 125 C on ff and sf (96 % at sf, 125 C, 1.62 V). So the calibration row at a 2 ns lag checks the MP and MS sources, and MD's source, which sets the least noise_ratio, carries at most 5.7 % of the calibration variance at any point. | the noise bench's per-device .noise shares at every corner |
 | tests/test_fault_map_runs.py::test_mirrored_flip_flop_is_protected_within_the_coarse_distance | The fault map places dfxtp_1 as drawn. With dfxtp_1 mirrored, which its LEF allows, the spot at (5.5, 1.0) um, 3.12 um from the photodiode's centre, flips Q with CLK 0, Q 0 at 100 ns and no alarm comes below the ceiling, inside the 4.449 um protected distance of the 1 um map at tt (design review FM1). | design review of the fault map, then this test |
-| ../shared/architecture.md 10.1 | The resistor table gives res_xhigh_po a temperature coefficient of about -1.5e-3/K. On libs.tech/combined as ngspice 45 evaluates it, the resistor has none: a 0.35 by 342 um res_xhigh_po with 0.9 V across it measures 2.5224 MOhm at -40, 27 and 125 C, because the model's body resistance is an expression to which no tc1 or tc2 is applied; res_high_po does change (+0.51e-3/K). The PTAT current therefore rises 1.66 times from -40 to 125 C (158.7 to 263.0 nA at tt, 1.8 V, `make monitor-bias`), not about 2.2 times. | the bias design, one-resistor run at three temperatures |
+| ../shared/architecture.md 10.1 | The resistor table gives res_xhigh_po a temperature coefficient of about -1.5e-3/K. On libs.tech/combined as ngspice 45 evaluates it, the resistor has none: a 0.35 by 342 um res_xhigh_po with 0.9 V across it measures 2.5223, 2.5224 and 2.5223 MOhm at -40, 27 and 125 C at tt (`make monitor-headroom`), because the model's body resistance is an expression to which no tc1 or tc2 is applied; res_high_po does change (+0.51e-3/K). The PTAT output current therefore rises 1.67 times from -40 to 125 C (158.8 to 265.6 nA at tt, 1.8 V, `make monitor-bias`), not about 2.2 times. | the bias design, `make monitor-headroom` |
 | monitor bias, VRING against tt (architecture 10.2, D38) | VRING departs from its tt value at the same temperature and supply by -56.8 mV (sf, 125 C, 1.98 V) to +76.1 mV (fs, 125 C, 1.98 V), against the 8 mV of the plan. VRING is the constant current in a resistor, flat in temperature, and the CTAT half of that current is an NMOS Vgs that moves with the corner. A reference from resistor ratios and n U_T alone would not move with the corner but would be proportional to absolute temperature (about 0.9 V at -40 C for 1.45 V at 125 C), which the rings could not run from. Attempts: VRING from the PTAT current in res_xhigh_po (flat only if that resistor had the plan's temperature coefficient); from the constant current (this design). | `make monitor-bias` |
 | monitor bias, V_GN and V_GP against tt at 125 C | At 125 C on ff and fs the drives depart from tt by up to +13.2 mV (ff) and +23.5 mV (fs, V_GP, 1.98 V), while at -40 and 27 C they stay within -4.0 to +4.9 mV. The PTAT copies run 2 % high at fs, 125 C, where the fast lvt mirrors' source-gate voltage nears the sum of the mirror's and the cascode's saturation voltages. A longer mirror device (2/16 um) halved the error but stopped the regulator from starting at ss, -40 C in a .dc sweep. | `make monitor-bias` |
 | monitor bias start-up, signoff stretch row bias_settle (10 us) | The last output settles within 0.5 % 10.19 us after a 1 us supply ramp at fs, 125 C, 1.62 V (VRING, which overshoots to the supply while the core's current overshoots and then leaves dropout slowly). That leaves no time for the rings within the 10 us startup row of the whole monitor. A weaker start-up pull-down (L = 20 um) failed the operating point at t = 0 at ss; a faster OTA rang after a supply step. | `make monitor-bias`, `signoff run signoff/monitor.toml` |
