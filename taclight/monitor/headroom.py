@@ -3,7 +3,6 @@
 # Diode voltages at -40 C and resistors over temperature
 # =============================================================================
 
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -37,30 +36,27 @@ print r_xhigh r_high
 
 def main():
     netlist = ROOT / "cells" / "monitor_bias" / "monitor_bias.spice"
-    print(f"4/4 um diodes at 200 nA, {TEMP} C (make monitor-headroom)")
-    print(f"{'corner':8s} {'pfet_01v8':>10s} {'pfet_lvt':>10s} {'nfet':>10s}  std + nfet")
     with tempfile.TemporaryDirectory() as folder:
-        for process in bench.PROCESSES:
-            try:
+        try:
+            # Diodes at -40 C over the corners
+            print(f"4/4 um diodes at 200 nA, {TEMP} C (make monitor-headroom)")
+            print(f"{'corner':8s} {'pfet_01v8':>10s} {'pfet_lvt':>10s} {'nfet':>10s}  std + nfet")
+            for process in bench.PROCESSES:
                 text = bias.compose(DECK.read_text(), netlist, process, TEMP, VDD)
-                figures = bench.run(text, Path(folder) / process, NAMES)
-            except (bias.BiasError, bench.BenchError) as error:
-                print(f"error: {error}", file=sys.stderr)
-                return 1
-            total = figures["vsg_std"] + figures["vgs_n"]
-            print(f"{process:8s} {figures['vsg_std']:10.3f} {figures['vsg_lvt']:10.3f} {figures['vgs_n']:10.3f}  {total:.3f}")
+                found = bench.run(text, Path(folder) / process, NAMES)
+                total = found["vsg_std"] + found["vgs_n"]
+                print(f"{process:8s} {found['vsg_std']:10.3f} {found['vsg_lvt']:10.3f} {found['vgs_n']:10.3f}  {total:.3f}")
 
-        # The resistor types over temperature, 0.35 by 342 um at tt
-        print("0.35 by 342 um resistors at tt, 0.9 V across (make monitor-headroom)")
-        print(f"{'temp':>6s} {'xhigh_po':>12s} {'high_po':>12s}")
-        for temp in (-40, 27, 125):
-            try:
+            # The resistor types over temperature, 0.35 by 342 um at tt
+            print("0.35 by 342 um resistors at tt, 0.9 V across (make monitor-headroom)")
+            print(f"{'temp':>6s} {'xhigh_po':>12s} {'high_po':>12s}")
+            for temp in (-40, 27, 125):
                 text = bias.compose(RESISTORS, netlist, "tt", temp, 0.9)
-                figures = bench.run(text, Path(folder) / f"r{temp}", ("r_xhigh", "r_high"))
-            except (bias.BiasError, bench.BenchError) as error:
-                print(f"error: {error}", file=sys.stderr)
-                return 1
-            print(f"{temp:6d} {figures['r_xhigh'] / 1e6:10.4f} M {figures['r_high'] / 1e3:10.2f} k")
+                found = bench.run(text, Path(folder) / f"r{temp}", ("r_xhigh", "r_high"))
+                print(f"{temp:6d} {found['r_xhigh'] / 1e6:10.4f} M {found['r_high'] / 1e3:10.2f} k")
+        except (bias.BiasError, bench.BenchError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     return 0
 
 
