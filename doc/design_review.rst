@@ -337,7 +337,7 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - pytest with coarse fault map
      - about 100 spots
      - 8 min
-     - The coarse map runs as its own step (next row). pytest took 154.4 s before the fault map: unit tests, the sensor decks on ideal stand-ins (36 runs), the flip-flop deck on five stand-ins, the noise deck on the schematic and two stand-ins, the gmin test (10 dark runs), the model testbench and the laser model's tests (17.9 s of it). The fault map's tests add about 84 s, measured on ``tests/test_fault_map_runs.py`` when it held five of its nine tests (dask cluster and local pool, opened photodiode, MD's drain, alarm against held state, one floor). The whole pytest step was not measured again.
+     - The coarse map runs as its own step (next row). pytest took 154.4 s before the fault map: unit tests, the sensor decks on ideal stand-ins (36 runs), the flip-flop deck on five stand-ins, the noise deck on the schematic and two stand-ins, the gmin test (10 dark runs), the model testbench and the laser model's tests (17.9 s of it). The fault map's tests add about 84 s, measured on ``tests/test_fault_map_runs.py`` when it held five of its nine tests (dask cluster and local pool, opened photodiode, MD's drain, alarm against held state, one floor). The whole pytest step was not measured again. The monitor bias's tests (``tests/test_monitor_*.py``, 154 tests with one run of the bias bench) take about 5 s of wall time.
    * - coarse fault map (``make coarse-map``)
      - 75 spots of the 1 um grid at tt, 100 and 10 ns, 374 searches, 1009 transients
      - 8 min
