@@ -379,6 +379,6 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
      - none in the plan
      - 31.7 s before the fault map's check; ``make hand-check`` alone then took 64.6 s (50.9 s of wall time), not measured again as part of the step. The monitor bias's hand check took 2.0 s and its start-up check 5.1 s of CPU time (``/usr/bin/time``).
 
-The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 405 s of wall time on the development machine with the present steps (pytest 151 s, make laser 19 s, make coarse-map 42 s, own checks 39 s, signoff 130 s).
+The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 577 s of wall time on the development machine (eight cores) with the monitor bias in, as the script prints its steps (python environment 30 s, make all 12 s, pytest 205 s, make laser 26 s, make coarse-map 58 s, own checks 68 s, signoff 178 s).
 
 Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 50.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``. ``make monitor-bias`` took 264.4 s of ngspice CPU time and 33.8 s of wall time for 135 runs of the bias, start-up and supply-step benches, as it prints. ``make fault-map`` took 107 CPU minutes (5790 s for the 0.25 um map at tt, 358.7 s at sf and 299.4 s at fs, as its bench prints) and ``make fault-map-benchmark`` 9.3 CPU minutes (doc/fault_map.rst section 7).
