@@ -40,10 +40,11 @@ def points():
                 yield process, temp, vdd
 
 
-def compose(deck, netlist, process, temp, vdd, pdk_root=None):
+def compose(deck, netlist, process, temp, vdd, pdk_root=None, models=None):
     """Deck text for one corner: the kit's corner, temperature, supply and cells.
 
-    netlist is one path or a list of paths, included in that order.
+    netlist is one path or a list of paths, included in that order. models,
+    where given, are the model lines to load in place of the corner's .lib.
     """
     if process not in PROCESSES:
         raise BenchError(f"unknown process corner '{process}' (one of {', '.join(PROCESSES)})")
@@ -70,9 +71,7 @@ def compose(deck, netlist, process, temp, vdd, pdk_root=None):
     # corner lines go right after the title, so that the deck's own .param follow them
     body = LIB_LINE.sub("", "\n".join(lines[1:]))
     body = VDD_PARAM.sub(f".param vdd = {vdd}", body)
-    header = [lines[0],
-              f".lib {library} {process}",
-              f".temp {temp}"]
+    header = [lines[0], *(models or [f".lib {library} {process}"]), f".temp {temp}"]
     header += [f".include {path.resolve()}" for path in netlists]
     return "\n".join(header) + "\n" + body + "\n"
 

@@ -82,18 +82,11 @@ def corner_models(process, pdk_root=None):
 
 def compose(deck, netlist, process, temp, vdd, pdk_root=None):
     """Deck text for one point, with the corner's models in place of the deck's own."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BiasError(f"{netlist}: netlist not found")
-    lines = deck.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise BiasError("a deck starts with its title line")
-    if not bench.VDD_PARAM.search(deck):
-        raise BiasError("the deck has no '.param vdd' line")
-    body = bench.LIB_LINE.sub("", "\n".join(lines[1:]))
-    body = bench.VDD_PARAM.sub(f".param vdd = {vdd}", body)
-    header = [lines[0], *corner_models(process, pdk_root), f".temp {temp}", f".include {netlist.resolve()}"]
-    return "\n".join(header) + "\n" + body + "\n"
+    models = corner_models(process, pdk_root)
+    try:
+        return bench.compose(deck, netlist, process, temp, vdd, pdk_root, models)
+    except bench.BenchError as error:
+        raise BiasError(str(error)) from None
 
 
 # -----------------------------------------------------------------------------
