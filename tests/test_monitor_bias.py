@@ -195,6 +195,6 @@ def test_bias_bench_at_tt_27_c_1v8(root, tmp_path):
     assert key == ("bias", "tt", 27, 1.8)
     assert 195 <= figures["iptat_na"] <= 205 and 320 <= figures["iconst_na"] <= 336
     assert 1.37 <= figures["vring_v"] <= 1.40
-    assert 0.79 <= figures["vgn_v"] <= 0.81 and 0.79 <= figures["vgp_v"] <= 0.81
+    assert 0.74 <= figures["vgn_v"] <= 0.76 and 0.84 <= figures["vgp_v"] <= 0.86
     assert abs(figures["iptat_supply_pct_v"]) < 2 and abs(figures["iconst_supply_pct_v"]) < 2
     assert figures["vring_supply_mv"] < 8

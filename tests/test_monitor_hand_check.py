@@ -11,7 +11,7 @@ from taclight.hand_checks import HandCheckError
 from taclight.monitor import hand_check as hc
 
 BOLTZMANN, CHARGE = 1.380649e-23, 1.602176634e-19
-LENGTHS = {"xr1": 45.7, "xrt": 219, "xrb": 394, "xrgn": 135.6, "xrgp": 135.7}
+LENGTHS = {"xr1": 45.7, "xrt": 219, "xrb": 394, "xrgn": 155, "xrgp": 175.8}
 
 
 # -----------------------------------------------------------------------------
@@ -96,15 +96,17 @@ def test_devices_are_read_across_continuation_lines(cases):
     parts = hc.devices(cases / "monitor_devices.spice")
     assert set(parts) == set(hc.DEVICE_NAMES)
     assert parts["xmn1"] == {"W": 8.0, "L": 2.0, "m": 1.0} and parts["xmn2"] == {"W": 8.0, "L": 2.0, "m": 8.0}
-    assert parts["xmpa"]["m"] == 2 and parts["xmpg"]["m"] == 8 and parts["xmnd"]["m"] == 1
-    assert parts["xmng"]["m"] == 4 and parts["xrt"] == {"W": 0.35, "L": 219.0, "m": 1.0}
+    assert parts["xmpa"]["m"] == 2 and parts["xmpg"]["m"] == 2 and parts["xmnk"]["m"] == 1
+    assert parts["xmpg2"] == {"W": 2.0, "L": 8.0, "m": 4.0}
+    assert parts["xmng"]["m"] == 2 and parts["xrt"] == {"W": 0.35, "L": 219.0, "m": 1.0}
     assert {name: parts[name]["L"] for name in LENGTHS} == LENGTHS
 
 
 def test_devices_of_the_cell_netlist(root):
     parts = hc.devices(root / "cells" / "monitor_bias" / "monitor_bias.spice")
     assert {name: parts[name]["L"] for name in LENGTHS} == LENGTHS
-    assert parts["xmn2"]["m"] / parts["xmn1"]["m"] == 8 and parts["xmpg"]["m"] / parts["xmpa"]["m"] == 4
+    assert parts["xmn2"]["m"] / parts["xmn1"]["m"] == 8
+    assert parts["xmpg"]["m"] / parts["xmpo2"]["m"] == 2 and parts["xmpg2"]["m"] / parts["xmpo3"]["m"] == 2
 
 
 def test_devices_fail_on_a_missing_instance_or_file(cases):
@@ -128,11 +130,18 @@ def test_devices_fail_on_an_instance_without_a_width(cases, tmp_path):
 def figures(ptat=1.0, vring=1.0, vgn=1.0, vgp=1.0):
     """Figures that agree with the hand values of tests/cases/monitor_devices.spice, each scaled by its factor."""
     r = {name: hc.xhigh_resistance(2000, 0.35, length) for name, length in LENGTHS.items()}
-    gm1, gmb1, idd, vref = 4e-6, 1.2e-6, 200e-9, 0.887
+    gm1, gmb1, idk, iconst, vref = 4e-6, 1.2e-6, 330e-9, 328e-9, 0.887
     id1 = hc.ptat_current(1 + gmb1 / gm1, 27, 8, r["xr1"]) * ptat
     ring = vref * (r["xrt"] + r["xrb"]) / r["xrb"] * vring
-    return {"gm1": gm1, "gmb1": gmb1, "id1": id1, "idd": idd, "vref": vref, "vring": ring,
-            "vgn": 4 * id1 * r["xrgn"] * vgn, "vgp": ring - 4 * idd * r["xrgp"] * vgp}
+    return {"gm1": gm1, "gmb1": gmb1, "id1": id1, "idk": idk, "iconst": iconst, "vref": vref, "vring": ring,
+            "vgn": 2 * iconst * r["xrgn"] * vgn, "vgp": ring - 2 * idk * r["xrgp"] * vgp}
+
+
+def test_check_fails_where_rgn_takes_unequal_ptat_and_ctat_copies(cases, tmp_path):
+    path = tmp_path / "unequal.spice"
+    path.write_text((cases / "monitor_devices.spice").read_text().replace("+ L=8 W=2 nf=1 mult=4 m=4", "+ L=8 W=2 nf=1 mult=3 m=3"))
+    with pytest.raises(HandCheckError, match="not a multiple of ICONST"):
+        hc.check(path, figures(), 2000)
 
 
 def test_check_passes_figures_that_agree(cases):

@@ -272,8 +272,8 @@ def post(root, folder, *args):
 
 def test_settle_post_prints_the_startup_figures(root, tmp_path):
     columns = startup((3, 4, 5, 6, 7))
-    write(tmp_path / "startup.txt", zip(*(columns[name] for name in ("time", *settle.STARTUP_SIGNALS))))
-    result = post(root, tmp_path, "startup")
+    write(tmp_path / "bias_startup.txt", zip(*(columns[name] for name in ("time", *settle.STARTUP_SIGNALS))))
+    result = post(root, tmp_path, "bias_startup")
     assert result.returncode == 0, result.stderr
     assert "bias_settle_us = 7\n" in result.stdout and "iptat_settle_us = 3\n" in result.stdout
 

@@ -17,13 +17,13 @@ STEP_TIME = 15e-6
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("startup", "supply_step"):
-        print("usage: settle_post.py startup|supply_step", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("bias_startup", "supply_step"):
+        print("usage: settle_post.py bias_startup|supply_step", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         columns = read_waveforms(folder / f"{argv[1]}.txt", STARTUP_SIGNALS)
-        if argv[1] == "startup":
+        if argv[1] == "bias_startup":
             figures = startup_figures(columns)
         else:
             figures = step_figures(columns, STEP_TIME)

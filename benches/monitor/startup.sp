@@ -1,7 +1,8 @@
-* monitor bias start-up bench
+* monitor start-up bench
 * ----------------------------------------------------------------------------
 * benches/monitor/startup.sp
-* Supply ramped from 0 V; bias, ring supply and drives settle
+* Supply ramped from 0 V with EN tied to it: bias, VRING, drives and both
+* oscillators start in MODE both
 * ----------------------------------------------------------------------------
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -11,32 +12,35 @@
 
 * Supply ramp from 0 V. The run starts with every node at 0 V (uic), because
 * the operating point at zero supply can land in a false state of the
-* resistor models at -40 C.
+* resistor models at -40 C. EN rises with the supply, so the time is counted
+* from the start of the ramp, which is later than any enable.
 Vdd      VPWR     0        pwl(0 0 {ramp} {vdd})
 Vgnd     VGND     0        0
+Vmn      MODE_N   0        0
+Vmp      MODE_P   0        0
 
 * Cell under test
-Xdut     IPTAT_N  IPTAT_P  ICONST_N ICONST_P VRING VGN VGP VPWR VGND VPWR VGND monitor_bias
+Xdut     VPWR     MODE_N   MODE_P   OUT_PTAT OUT_CONST VPWR VGND VPWR VGND monitor
 
-* Two rings' worth of mirror inputs, as in the bias bench. The currents are
-* read as the footer diodes' drain currents, because a meter's branch current
-* in these transients drifts by a few nA from the device's own current.
-XFP      IPTAT_N  IPTAT_N  VGND     VGND     sky130_fd_pr__nfet_01v8     W=4 L=16 nf=1 m=1
-XFC      ICONST_N ICONST_N VGND     VGND     sky130_fd_pr__nfet_01v8     W=4 L=16 nf=1 m=1
-XHP      IPTAT_P  IPTAT_P  VRING    VPWR     sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 m=1
-XHC      ICONST_P ICONST_P VRING    VPWR     sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 m=1
-Rring    VRING    VGND     700k
+* The counters' inputs
+Cptat    OUT_PTAT VGND     20f
+Cconst   OUT_CONST VGND    20f
 
 .control
 set num_threads = 1
 set wr_vecnames
 set wr_singlescale
-save all @m.xfp.msky130_fd_pr__nfet_01v8[id] @m.xfc.msky130_fd_pr__nfet_01v8[id]
-tran 10n 30u 0 20n uic
-let iptat = @m.xfp.msky130_fd_pr__nfet_01v8[id]
-let iconst = @m.xfc.msky130_fd_pr__nfet_01v8[id]
-let vgp_drop = v(VRING) - v(VGP)
-wrdata startup.txt iptat iconst v(VRING) v(VGN) vgp_drop
+option reltol = 1e-4
+* The bias currents are read as the drain currents of the rings' mirror
+* diodes, which carry them in MODE both.
+save v(OUT_PTAT) v(OUT_CONST) v(xdut.VRING) v(xdut.VGN) v(xdut.VGP) i(Vdd)
++ @m.xdut.xrp.xmdn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xrc.xmdn.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 1n 22u 0 1n uic
+let iptat = @m.xdut.xrp.xmdn.msky130_fd_pr__nfet_01v8_lvt[id]
+let iconst = @m.xdut.xrc.xmdn.msky130_fd_pr__nfet_01v8_lvt[id]
+let vgp_drop = v(xdut.VRING) - v(xdut.VGP)
+let isupply = -i(Vdd)
+wrdata startup.txt iptat iconst v(xdut.VRING) v(xdut.VGN) vgp_drop v(OUT_PTAT) v(OUT_CONST) isupply
 .endc
 
 .end

@@ -18,7 +18,7 @@ T {CTAT loop: Vgs of MA across RC} 3220 -1040 0 0 0.5 0.5 {}
 T {PTAT outputs} 4220 -1040 0 0 0.5 0.5 {}
 T {Constant-current outputs} 4940 -1040 0 0 0.5 0.5 {}
 T {Ring supply reference and regulator} 6500 -1040 0 0 0.5 0.5 {}
-T {Drives} 8620 -1040 0 0 0.5 0.5 {}
+T {Drives: constant current in res_xhigh_po} 8620 -1040 0 0 0.5 0.5 {}
 N 460 -900 420 -900 {lab=VPG}
 N 500 -900 540 -900 {lab=VPB}
 N 500 -930 500 -960 {lab=VPWR}
@@ -261,13 +261,21 @@ N 8760 -580 8720 -580 {lab=VNB}
 N 8780 -710 8780 -660 {lab=VGN}
 N 8780 -660 8780 -610 {lab=VGN}
 N 8780 -550 8780 -520 {lab=VGND}
-N 9040 -900 9000 -900 {lab=VNB}
-N 9060 -930 9060 -960 {lab=VRING}
-N 9020 -740 8980 -740 {lab=ND}
-N 9060 -740 9100 -740 {lab=VNB}
-N 9060 -870 9060 -820 {lab=VGP}
-N 9060 -820 9060 -770 {lab=VGP}
-N 9060 -710 9060 -680 {lab=VGND}
+N 9020 -900 8980 -900 {lab=VPC}
+N 9060 -900 9100 -900 {lab=VPB}
+N 9060 -930 9060 -960 {lab=VPWR}
+N 9020 -740 8980 -740 {lab=VBPC}
+N 9060 -740 9100 -740 {lab=VPB}
+N 9060 -870 9060 -820 {lab=pg2}
+N 9060 -820 9060 -770 {lab=pg2}
+N 9060 -710 9060 -680 {lab=VGN}
+N 9320 -900 9280 -900 {lab=VNB}
+N 9340 -930 9340 -960 {lab=VRING}
+N 9300 -740 9260 -740 {lab=NK}
+N 9340 -740 9380 -740 {lab=VNB}
+N 9340 -870 9340 -820 {lab=VGP}
+N 9340 -820 9340 -770 {lab=VGP}
+N 9340 -710 9340 -680 {lab=VGND}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -900 0 0 {name=MPA
 W=2
 L=8
@@ -1063,7 +1071,21 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 8760 -900 0 0 {name=MPG
 W=2
 L=8
 nf=1
-mult=8
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9040 -900 0 0 {name=MPG2
+W=2
+L=8
+nf=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1077,7 +1099,21 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 8760 -740 0 0 {name=MPGC
 W=4
 L=1
 nf=1
-mult=8
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9040 -740 0 0 {name=MPG2C
+W=4
+L=1
+nf=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1089,16 +1125,16 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_xhigh_po.sym} 8780 -580 2 1 {name=RGN
 W=0.35
-L=135.6
+L=155
 model=res_xhigh_po
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/nfet_01v8.sym} 9040 -740 0 0 {name=MNG
+C {sky130_fd_pr/nfet_01v8.sym} 9320 -740 0 0 {name=MNG
 W=2
 L=8
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1108,9 +1144,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_xhigh_po.sym} 9060 -900 2 1 {name=RGP
+C {sky130_fd_pr/res_xhigh_po.sym} 9340 -900 2 1 {name=RGP
 W=0.35
-L=135.7
+L=175.8
 model=res_xhigh_po
 spiceprefix=X
 mult=1
@@ -1332,9 +1368,16 @@ C {devices/lab_pin.sym} 8780 -820 0 0 {name=l203 sig_type=std_logic lab=pg1}
 C {devices/lab_pin.sym} 8720 -580 0 0 {name=l204 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 8780 -660 0 0 {name=l205 sig_type=std_logic lab=VGN}
 C {devices/lab_pin.sym} 8780 -520 0 0 {name=l206 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 9000 -900 0 0 {name=l207 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 9060 -960 0 0 {name=l208 sig_type=std_logic lab=VRING}
-C {devices/lab_pin.sym} 8980 -740 0 0 {name=l209 sig_type=std_logic lab=ND}
-C {devices/lab_pin.sym} 9100 -740 0 1 {name=l210 sig_type=std_logic lab=VNB}
-C {devices/lab_pin.sym} 9060 -820 0 0 {name=l211 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 9060 -680 0 0 {name=l212 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 8980 -900 0 0 {name=l207 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 9100 -900 0 1 {name=l208 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 9060 -960 0 0 {name=l209 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 8980 -740 0 0 {name=l210 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 9100 -740 0 1 {name=l211 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 9060 -820 0 0 {name=l212 sig_type=std_logic lab=pg2}
+C {devices/lab_pin.sym} 9060 -680 0 0 {name=l213 sig_type=std_logic lab=VGN}
+C {devices/lab_pin.sym} 9280 -900 0 0 {name=l214 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 9340 -960 0 0 {name=l215 sig_type=std_logic lab=VRING}
+C {devices/lab_pin.sym} 9260 -740 0 0 {name=l216 sig_type=std_logic lab=NK}
+C {devices/lab_pin.sym} 9380 -740 0 1 {name=l217 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 9340 -820 0 0 {name=l218 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 9340 -680 0 0 {name=l219 sig_type=std_logic lab=VGND}

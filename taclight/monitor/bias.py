@@ -18,7 +18,7 @@ from taclight.monitor import settle
 
 ROOT = Path(__file__).resolve().parents[2]
 COMBINED = "sky130A/libs.tech/combined"
-BENCHES = ("bias", "startup", "supply_step")
+BENCHES = ("bias", "bias_startup", "supply_step")
 STEP_TIME = 15e-6
 
 # Passive corners that the lock pairs with the transistor corners
@@ -101,7 +101,7 @@ def run_point(job):
         return (name, process, temp, vdd), bench.run(text, folder, BIAS_FIGURES)
     bench.run(text, folder, ())
     columns = settle.read_waveforms(Path(folder) / f"{name}.txt", settle.STARTUP_SIGNALS)
-    if name == "startup":
+    if name == "bias_startup":
         return (name, process, temp, vdd), settle.startup_figures(columns)
     return (name, process, temp, vdd), settle.step_figures(columns, STEP_TIME)
 

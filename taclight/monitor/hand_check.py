@@ -33,7 +33,8 @@ XHIGH_HEAD_W = 1.41
 SHEET_PARAMETER = re.compile(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([\d.]+)")
 SHEET_FILE = "sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
 
-DEVICE_NAMES = ("xmn1", "xmn2", "xmnd", "xmng", "xmpa", "xmpg", "xr1", "xrt", "xrb", "xrgn", "xrgp")
+DEVICE_NAMES = ("xmn1", "xmn2", "xmnk", "xmng", "xmpa", "xmpc", "xmpg", "xmpg2", "xmpo2", "xmpo3", "xr1", "xrt", "xrb",
+                "xrgn", "xrgp")
 
 
 # -----------------------------------------------------------------------------
@@ -128,11 +129,13 @@ Rring    VRING    0        700k
 .control
 set num_threads = 1
 save all @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[gmbs] @m.xdut.xmnd.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[gmbs] @m.xdut.xmnk.msky130_fd_pr__nfet_01v8[id]
++ @m.xfc.msky130_fd_pr__nfet_01v8[id]
 tran 20n 30u 0 20n uic
 meas tran gm1 find @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[gm] at=30u
 meas tran id1 find @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id] at=30u
-meas tran idd find @m.xdut.xmnd.msky130_fd_pr__nfet_01v8[id] at=30u
+meas tran idk find @m.xdut.xmnk.msky130_fd_pr__nfet_01v8[id] at=30u
+meas tran iconst find @m.xfc.msky130_fd_pr__nfet_01v8[id] at=30u
 meas tran vring find v(VRING) at=30u
 meas tran vref find v(xdut.VREF) at=30u
 meas tran vgn find v(VGN) at=30u
@@ -141,7 +144,7 @@ meas tran gmb1 find @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[gmbs] at=30u
 .endc
 .end
 """
-FIGURES = ("gm1", "gmb1", "id1", "idd", "vring", "vref", "vgn", "vgp")
+FIGURES = ("gm1", "gmb1", "id1", "idk", "iconst", "vring", "vref", "vgn", "vgp")
 
 
 def simulate(netlist, folder):
@@ -170,14 +173,21 @@ def check(netlist, figures, sheet):
     got = agree(figures["vring"], expected, "VRING", REFERENCE_TOLERANCE)
     lines.append(f"VRING {figures['vring']:.4f} V, VREF (1 + RT/RB) = {expected:.4f} V, ratio {got:.4f}")
 
-    # V_GN: the PTAT copies into RGN
-    share = strength(parts["xmpg"]) / strength(parts["xmpa"]) * figures["id1"]
+    # V_GN: copies of the constant current's PTAT and CTAT units into RGN, in
+    # the same proportion as the ICONST_N output (MPO2 of PTAT, MPO3 of CTAT)
+    ptat_gain = strength(parts["xmpg"]) / strength(parts["xmpo2"])
+    ctat_gain = strength(parts["xmpg2"]) / strength(parts["xmpo3"])
+    if abs(ptat_gain / ctat_gain - 1) > 1e-9:
+        raise HandCheckError(f"{netlist}: RGN takes {ptat_gain:g} PTAT and {ctat_gain:g} CTAT copies of ICONST's "
+                             "units, so its current is not a multiple of ICONST")
+    share = ptat_gain * figures["iconst"]
     expected = share * resistance["xrgn"]
     got = agree(figures["vgn"], expected, "V_GN", REFERENCE_TOLERANCE)
-    lines.append(f"V_GN {figures['vgn']:.4f} V, {share * 1e9:.1f} nA in RGN = {expected:.4f} V, ratio {got:.4f}")
+    lines.append(f"V_GN {figures['vgn']:.4f} V, {share * 1e9:.1f} nA ({ptat_gain:g} x ICONST) in RGN = "
+                 f"{expected:.4f} V, ratio {got:.4f}")
 
-    # V_GP: the sunk copies through RGP below VRING
-    share = strength(parts["xmng"]) / strength(parts["xmnd"]) * figures["idd"]
+    # V_GP: copies of MNK, which sinks one constant current, through RGP below VRING
+    share = strength(parts["xmng"]) / strength(parts["xmnk"]) * figures["idk"]
     expected = share * resistance["xrgp"]
     drop = figures["vring"] - figures["vgp"]
     got = agree(drop, expected, "V_GP", REFERENCE_TOLERANCE)

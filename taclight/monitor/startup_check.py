@@ -23,7 +23,7 @@ def main(argv=None):
         return 2
     netlist = argv[0]
     with tempfile.TemporaryDirectory() as folder:
-        jobs = [("startup", Path(folder) / f"{process}_{temp}_{vdd}", netlist, process, temp, vdd)
+        jobs = [("bias_startup", Path(folder) / f"{process}_{temp}_{vdd}", netlist, process, temp, vdd)
                 for process, temp, vdd in POINTS]
         workers = min(len(jobs), len(os.sched_getaffinity(0)))
         try:

@@ -55,15 +55,20 @@ Spots run in batches, one ngspice process a batch, on a process pool or on a
 dask.distributed cluster through `client.get_executor()`. `make coarse-map`
 runs the 1 um map at tt, 27 C, 1.8 V at 100 and 10 ns.
 
-The temperature and process monitor has its bias so far: `cells/monitor_bias`
-(schematic, symbol and netlist, no layout yet) gives the PTAT and
-constant-current copies for two rings, the regulated ring supply VRING and
-the skew drives V_GN and V_GP. Its benches in `benches/monitor/` measure the
-currents, VRING and the drives with their supply sensitivity (`bias.sp`), the
-start-up from a supply ramp (`startup.sp`) and the response to a 50 mV
-supply step (`supply_step.sp`). `signoff/monitor.toml` runs them on the
-schematic. The rings and the readout are not built yet, so the monitor's
-rows stay on `signoff/pending`. Its datasheet is `doc/monitor.rst`.
+The temperature and process monitor (`cells/monitor`, schematic, symbol and
+netlist, no layout yet) holds its bias (`cells/monitor_bias`), two identical
+seven-stage current-starved rings (`cells/monitor_ring`) and a MODE decoder.
+EN starts the rings; MODE_N and MODE_P select MODE n and MODE p (neither or
+both: MODE both); OUT_PTAT and OUT_CONST go to the user's counters. The bias
+gives the PTAT and constant currents, the regulated ring supply VRING and the
+skew drives V_GN and V_GP, and runs whenever VPWR is up. Its benches in
+`benches/monitor/` measure the bias alone (`bias.sp`, `bias_startup.sp`,
+`supply_step.sp`), the whole monitor's start-up from a supply ramp
+(`startup.sp`, the startup row) and the periods of every mode with their
+blanking, edge shares and sensitivities (`ring.sp`). `signoff/monitor.toml`
+runs the bias benches and the start-up on the schematic. The readout (the
+temperature and the skew from the counts) is not built yet, so its rows stay
+on `signoff/pending`. Its datasheet is `doc/monitor.rst`.
 
 The layout primitives of `taclight.primitives` each have a test cell with
 its own taps, signed off by `signoff/primitives.toml` and described in
@@ -84,7 +89,7 @@ package with its dependencies from PyPI, among them laygo2 0.6.9 (pinned in
 copies the built netlists and LEF over the committed ones, and `make figures`
 renders the cell pictures of the datasheets with KLayout.
 
-Eight targets rewrite committed study results and run outside CI:
+Nine targets rewrite committed study results and run outside CI:
 
     make sizing          # sensor sizing study on schematic variants (about 50 CPU minutes)
     make characterise    # sensor benches on the extracted cell at every corner, temperature and supply
@@ -94,6 +99,7 @@ Eight targets rewrite committed study results and run outside CI:
     make fault-map       # 0.25 um fault map at tt and 1 um maps at sf, -40 C, 1.62 V and fs, 125 C, 1.98 V, with pictures
     make fault-map-benchmark  # six map spots in batches against one ngspice process a transient
     make monitor-bias    # monitor bias benches at every corner, temperature and supply into doc/monitor_bias.csv (about 5 CPU minutes)
+    make monitor-ring    # monitor ring and start-up benches at every corner into doc/monitor_ring.csv, and one 0.05 ns run (about 6 CPU hours)
 
 `make monitor-headroom` prints the source-gate voltages that made the bias
 use pfet_01v8_lvt.
