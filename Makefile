@@ -19,7 +19,7 @@ ROW_CELLS  = optical_sensor
 PRIMITIVES = device_row matched_pair interdigitated_pair current_mirror tap_row guard_ring photodiode
 CELLS      = $(ROW_CELLS) $(PRIMITIVES)
 # cells with a schematic and no layout yet
-SCHEMATIC_CELLS = monitor_bias
+SCHEMATIC_CELLS = monitor_bias monitor_ring monitor
 LIBRARY    = $(wildcard taclight/*.py taclight/*/*.py)
 
 GDS      = $(CELLS:%=build/gds/%.gds)
@@ -31,7 +31,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PORTS_optical_sensor = EN_B:input:signal ALARM_B:output:signal VPWR:bidirectional:power \
                        VGND:bidirectional:ground VPB:bidirectional:power VNB:bidirectional:ground
 
-.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser coarse-map fault-map fault-map-benchmark monitor-bias monitor-headroom own-checks size-check guard-check diode-check junction-check hand-check monitor-startup-check signoff pending clean
+.PHONY: all views sizes figures sizing characterise flipflop-table fault-sizing datasheet test pytest laser coarse-map fault-map fault-map-benchmark monitor-bias monitor-ring monitor-headroom own-checks size-check guard-check diode-check junction-check hand-check monitor-startup-check signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(NETLISTS)
@@ -61,15 +61,16 @@ build/lef/%.lef: build/gds/%.gds taclight/export/lef.tcl
 	    || { tail -20 build/$*.lef.log; exit 1; }
 	test -s $@
 
-# Only the last --tcl option takes effect, so both settings share one. xschem
+# Only the last --tcl option takes effect, so all settings share one; cells/
+# is on the symbol path, so that a schematic places our own symbols. xschem
 # exits 0 even when a symbol is missing, so its output is checked. xschem
 # writes the schematic's absolute path on line 1; sed makes it relative so
 # that the netlist is the same in every checkout.
 .SECONDEXPANSION:
-build/netlist/%.spice: cells/$$*/$$*.sch $(wildcard cells/*/*.sym)
+build/netlist/%.spice: cells/$$*/$$*.sch $(wildcard cells/*/*.sym cells/*/*.sch)
 	mkdir -p "$$HOME/.xschem" $(@D)
 	PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	    -o $(@D) -N $(@F) $<
 	if grep -q 'IS MISSING' $@; then rm -f $@; exit 1; fi
 	sed -i '1s|^\*\* sch_path: $(CURDIR)/|** sch_path: |' $@
@@ -133,9 +134,17 @@ fault-map-benchmark: $(MAP_INPUTS)
 	mv doc/fault_map_benchmark.txt.part doc/fault_map_benchmark.txt
 	@cat doc/fault_map_benchmark.txt
 
-# monitor bias benches on the schematic at every corner, temperature and supply (about 5 CPU minutes)
+# monitor bias benches on the schematic at every corner, temperature and supply (about 5 CPU minutes),
+# then the tables of doc/monitor.rst from the csv
 monitor-bias: $(VENV)/ready build/netlist/monitor_bias.spice
 	$(PYTHON) -m taclight.monitor.bias --netlist build/netlist/monitor_bias.spice --table doc/monitor_bias.csv
+	$(PYTHON) -m taclight.monitor.tables --table doc/monitor_bias.csv --out doc/monitor_bias_tables.rst
+
+# monitor ring and start-up benches on the schematic at every corner, at -40, 27
+# and 125 C and both supply ends and at 27 C, 1.8 V, and one ring run with a
+# 0.05 ns step (about 6 CPU hours, an hour on 8 cores)
+monitor-ring: $(VENV)/ready build/netlist/monitor.spice
+	$(PYTHON) -m taclight.monitor.ring --netlist build/netlist/monitor.spice --table doc/monitor_ring.csv
 
 # gate-source voltages of standard and low-threshold PMOS at -40 C, the reason for pfet_01v8_lvt
 monitor-headroom: $(VENV)/ready

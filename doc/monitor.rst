@@ -119,7 +119,7 @@ Characterisation
 Benches
 -------
 
-``make monitor-bias`` (``taclight/monitor/bias.py``) runs the three decks of ``benches/monitor/`` on the schematic netlist of the cell with the libs.tech/combined models. It covers the five process corners (ss with res and cap high, ff with res and cap low), -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, 135 runs in 33.8 s of wall time and 264 s of ngspice CPU on 8 cores. It writes ``doc/monitor_bias.csv`` with the departure of each figure from tt at the same temperature and supply. It fails if the supply sensitivity of a current or the spread of a voltage over the supply exceeds its limit, or if a step rings. The decks are described below.
+``make monitor-bias`` (``taclight/monitor/bias.py``) runs three decks of ``benches/monitor/`` on the schematic netlist of the cell with the libs.tech/combined models. ``make monitor-bias`` covers the five process corners (ss with res and cap high, ff with res and cap low), -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, 135 runs in 34.4 s of wall time and 240 s of ngspice CPU on 8 cores. It writes ``doc/monitor_bias.csv`` with the departure of each figure from tt at the same temperature and supply, and ``taclight/monitor/tables.py`` then writes the tables of this section from that file to ``doc/monitor_bias_tables.rst``. It fails if the supply sensitivity of a current or the spread of a voltage over the supply exceeds its limit, or if a step rings. The decks are described below.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ Benches
      - Method
    * - ``bias.sp``
      - The load is two rings' worth of mirror inputs, footer diodes nfet 4/16 on IPTAT_N and ICONST_N and header diodes lvt 4/16 from VRING on IPTAT_P and ICONST_P, and a 700 kOhm resistor for the rings' supply current (2 uA at 1.4 V). The supply ramps to 1.62 V, settles by 24 us and rises to 1.98 V in 90 mV steps of 6 us. Figures are read at the end of each step. A supply sensitivity is the change from 1.62 to 1.98 V over the value at the point, per volt. A spread is the greatest less the least value of the five steps. The slope of the constant current comes from two runs at the temperature of the point less and plus 1 K.
-   * - ``startup.sp``
+   * - ``bias_startup.sp``
      - The supply ramps from 0 V in 1 us and the run lasts 30 us. ``settle_post.py`` (``taclight/monitor/settle.py``) takes for IPTAT (the current of the footer diode), ICONST, VRING, V_GN and V_GP the time after which each stays within 0.5 % of its final value, and bias_settle_us is the largest. The run fails if an output has not settled 5 us before the end, or if IPTAT or ICONST ends below 50 nA or VRING below 1 V (the leakage state of D25).
    * - ``supply_step.sp``
      - The same start, then a 50 mV supply step in 1 ns at 15 us, up from 1.62 V and down from 1.8 and 1.98 V, with the run ending at 25 us. step_settle_us is the time after which an output stays within 1 % of its final value, step_rings counts its returns past the 1 % band once back inside, and step_peak_pct is its largest excursion.
@@ -139,519 +139,57 @@ All runs are transients from all nodes at 0 V (uic), because a .dc sweep or .op 
 Currents
 --------
 
-The currents at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) are given below with their departure from tt and their supply sensitivity. The limit on supply sensitivity is 2 %/V for each current. IPTAT moves 0.14 to 0.28 %/V and ICONST 0.11 to 0.24 %/V over all 45 points.
+The currents at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) are given below with their departure from tt and their supply sensitivity. The limit on supply sensitivity is 2 %/V for each current. Over all 45 points IPTAT moves 0.14 to 0.28 %/V and ICONST 0.11 to 0.24 %/V (``make monitor-bias``, libs.tech/combined, ss with res and cap high, ff with res and cap low).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 10 12 14 14 12 14 14
+.. include:: monitor_bias_tables.rst
+   :start-after: .. table-start: currents
+   :end-before: .. table-end: currents
 
-   * - Process
-     - Temp (C)
-     - IPTAT (nA)
-     - IPTAT from tt (%)
-     - IPTAT supply (%/V)
-     - ICONST (nA)
-     - ICONST from tt (%)
-     - ICONST supply (%/V)
-   * - tt
-     - -40
-     - 158.8
-     - 0.0
-     - 0.25
-     - 330.0
-     - 0.0
-     - 0.21
-   * - tt
-     - 27
-     - 200.1
-     - 0.0
-     - 0.17
-     - 328.1
-     - 0.0
-     - 0.13
-   * - tt
-     - 125
-     - 265.6
-     - 0.0
-     - 0.19
-     - 331.6
-     - 0.0
-     - 0.16
-   * - ss
-     - -40
-     - 137.2
-     - -13.6
-     - 0.28
-     - 290.8
-     - -11.9
-     - 0.24
-   * - ss
-     - 27
-     - 173.1
-     - -13.5
-     - 0.19
-     - 288.7
-     - -12.0
-     - 0.14
-   * - ss
-     - 125
-     - 229.5
-     - -13.6
-     - 0.15
-     - 290.3
-     - -12.5
-     - 0.13
-   * - ff
-     - -40
-     - 188.2
-     - +18.5
-     - 0.23
-     - 383.6
-     - +16.3
-     - 0.19
-   * - ff
-     - 27
-     - 236.8
-     - +18.4
-     - 0.17
-     - 382.1
-     - +16.5
-     - 0.13
-   * - ff
-     - 125
-     - 316.0
-     - +19.0
-     - 0.20
-     - 389.9
-     - +17.6
-     - 0.17
-   * - sf
-     - -40
-     - 158.8
-     - 0.0
-     - 0.28
-     - 317.6
-     - -3.8
-     - 0.23
-   * - sf
-     - 27
-     - 200.0
-     - 0.0
-     - 0.18
-     - 315.7
-     - -3.8
-     - 0.14
-   * - sf
-     - 125
-     - 264.6
-     - -0.4
-     - 0.14
-     - 318.1
-     - -4.1
-     - 0.11
-   * - fs
-     - -40
-     - 158.8
-     - 0.0
-     - 0.23
-     - 342.4
-     - +3.8
-     - 0.23
-   * - fs
-     - 27
-     - 200.4
-     - +0.1
-     - 0.20
-     - 340.8
-     - +3.9
-     - 0.17
-   * - fs
-     - 125
-     - 271.1
-     - +2.1
-     - 0.20
-     - 350.6
-     - +5.7
-     - 0.17
-
-At ss and ff the resistor corner sets the departures. Over all supplies and temperatures IPTAT departs -13.6 to -13.5 % at ss and +18.4 to +19.0 % at ff, and ICONST -12.5 to -11.9 % and +16.2 to +17.6 %. At sf and fs IPTAT departs -0.4 to 0.0 % and 0.0 to +2.1 %, and ICONST -4.1 to -3.8 % and +3.8 to +5.7 %, because the CTAT half follows Vgs(MA).
+At ss and ff the resistor corner sets the departures. Over all supplies and temperatures IPTAT departs -13.6 to -13.5 % at ss with res and cap high and +18.4 to +19.0 % at ff with res and cap low, and ICONST -12.5 to -11.9 % and +16.2 to +17.6 % (``make monitor-bias``, libs.tech/combined). At sf and fs IPTAT departs -0.4 to 0.0 % and 0.0 to +2.1 %, and ICONST -4.1 to -3.8 % and +3.8 to +5.7 % (``make monitor-bias``, libs.tech/combined), because the CTAT half follows Vgs(MA).
 
 Voltages
 --------
 
-VRING, V_GN and V_GP at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) are given below with their departure from tt and their spread over 1.62 to 1.98 V. The limit on the spread is 8 mV. The largest spreads are 2.52 mV for VRING, 1.78 mV for V_GN and 0.86 mV for V_GP, all at fs, 125 C, 1.62 V.
+VRING, V_GN and V_GP at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) are given below with their departure from tt and their spread over 1.62 to 1.98 V. The limit on the spread is 8 mV. The largest spreads (``make monitor-bias``, libs.tech/combined, ss with res and cap high, ff with res and cap low) are 2.50 mV for VRING at fs, 125 C, and 0.68 mV for V_GN and 0.82 mV for V_GP at ss, -40 C.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 8 8 9 9 9 9 9 9 9 9 9
+.. include:: monitor_bias_tables.rst
+   :start-after: .. table-start: voltages
+   :end-before: .. table-end: voltages
 
-   * - Process
-     - Temp (C)
-     - VRING (V)
-     - VRING from tt (mV)
-     - VRING over supply (mV)
-     - V_GN (V)
-     - V_GN from tt (mV)
-     - V_GN over supply (mV)
-     - V_GP (V)
-     - V_GP from tt (mV)
-     - V_GP over supply (mV)
-   * - tt
-     - -40
-     - 1.3906
-     - 0.0
-     - 1.5
-     - 0.6351
-     - 0.0
-     - 0.6
-     - 0.6397
-     - 0.0
-     - 0.6
-   * - tt
-     - 27
-     - 1.3827
-     - 0.0
-     - 1.1
-     - 0.8001
-     - 0.0
-     - 0.5
-     - 0.7999
-     - 0.0
-     - 0.5
-   * - tt
-     - 125
-     - 1.3971
-     - 0.0
-     - 1.3
-     - 1.0619
-     - 0.0
-     - 1.2
-     - 1.0536
-     - 0.0
-     - 0.8
-   * - ss
-     - -40
-     - 1.4088
-     - +18.2
-     - 1.9
-     - 0.6312
-     - -3.9
-     - 0.6
-     - 0.6364
-     - -3.3
-     - 0.7
-   * - ss
-     - 27
-     - 1.3990
-     - +16.3
-     - 1.2
-     - 0.7961
-     - -4.0
-     - 0.6
-     - 0.7962
-     - -3.7
-     - 0.6
-   * - ss
-     - 125
-     - 1.4068
-     - +9.7
-     - 1.2
-     - 1.0553
-     - -6.6
-     - 0.9
-     - 1.0474
-     - -6.3
-     - 0.6
-   * - ff
-     - -40
-     - 1.3743
-     - -16.3
-     - 1.3
-     - 0.6398
-     - +4.7
-     - 0.5
-     - 0.6439
-     - +4.1
-     - 0.6
-   * - ff
-     - 27
-     - 1.3689
-     - -13.8
-     - 1.0
-     - 0.8051
-     - +4.9
-     - 0.5
-     - 0.8045
-     - +4.6
-     - 0.5
-   * - ff
-     - 125
-     - 1.3952
-     - -1.9
-     - 1.5
-     - 1.0740
-     - +12.1
-     - 1.7
-     - 1.0654
-     - +11.7
-     - 0.8
-   * - sf
-     - -40
-     - 1.3382
-     - -52.4
-     - 1.6
-     - 0.6350
-     - -0.1
-     - 0.6
-     - 0.6389
-     - -0.9
-     - 0.7
-   * - sf
-     - 27
-     - 1.3305
-     - -52.2
-     - 1.0
-     - 0.8000
-     - -0.2
-     - 0.6
-     - 0.7989
-     - -0.9
-     - 0.5
-   * - sf
-     - 125
-     - 1.3404
-     - -56.7
-     - 0.9
-     - 1.0580
-     - -3.9
-     - 0.9
-     - 1.0478
-     - -5.8
-     - 0.6
-   * - fs
-     - -40
-     - 1.4430
-     - +52.4
-     - 1.7
-     - 0.6353
-     - +0.1
-     - 0.5
-     - 0.6406
-     - +0.9
-     - 0.6
-   * - fs
-     - 27
-     - 1.4359
-     - +53.2
-     - 1.4
-     - 0.8013
-     - +1.2
-     - 0.6
-     - 0.8018
-     - +1.9
-     - 0.6
-   * - fs
-     - 125
-     - 1.4731
-     - +76.0
-     - 2.5
-     - 1.0841
-     - +22.2
-     - 1.8
-     - 1.0771
-     - +23.5
-     - 0.9
-
-Over all supplies VRING departs from tt by -56.8 mV (sf, 125 C, 1.98 V) to +76.1 mV (fs, 125 C, 1.98 V), V_GN by -6.7 to +22.2 mV and V_GP by -6.3 to +23.5 mV (fs, 125 C, 1.98 V).
+Over all supplies (``make monitor-bias``, libs.tech/combined, ss with res and cap high, ff with res and cap low) VRING departs from tt by -56.8 mV (sf, 125 C, 1.98 V) to +76.3 mV (fs, 125 C, 1.98 V), V_GN by -31.0 to +43.4 mV and V_GP by -34.9 to +49.0 mV, each least at sf, 125 C, 1.98 V and greatest at fs, 125 C, 1.98 V.
 
 Slope of the constant current
 -----------------------------
 
 The slope of the constant current at 27 C, 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below for each process corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 40
-
-   * - Process
-     - ICONST slope at 27 C (%/K)
-   * - tt
-     - -0.0024
-   * - ss
-     - -0.0049
-   * - ff
-     - +0.0017
-   * - sf
-     - -0.0025
-   * - fs
-     - +0.0021
+.. include:: monitor_bias_tables.rst
+   :start-after: .. table-start: slope
+   :end-before: .. table-end: slope
 
 Start-up and supply step
 ------------------------
 
-All start-up runs of ``make monitor-bias`` start, with both currents above 50 nA and VRING above 1 V at the end. The settling time after the 1 us supply ramp from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below as the worse of the 1.62 and 1.98 V runs, with the output that set it.
+All start-up runs of ``make monitor-bias`` start, with both currents above 50 nA and VRING above 1 V at the end. The settling time after the 1 us supply ramp from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below as the worse of the 1.62 and 1.98 V runs, with the output that set it. The slowest point (``make monitor-bias``, libs.tech/combined, ss with res and cap high, ff with res and cap low) is fs, 125 C, 1.62 V at 8.87 us, set by VRING.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 15 15 25 20 25
+.. include:: monitor_bias_tables.rst
+   :start-after: .. table-start: startup
+   :end-before: .. table-end: startup
 
-   * - Process
-     - Temp (C)
-     - bias_settle (us)
-     - Supply (V)
-     - Set by
-   * - tt
-     - -40
-     - 7.71
-     - 1.62
-     - V_GP
-   * - tt
-     - 27
-     - 8.17
-     - 1.62
-     - V_GP
-   * - tt
-     - 125
-     - 8.13
-     - 1.62
-     - V_GP
-   * - ss
-     - -40
-     - 8.04
-     - 1.62
-     - V_GP
-   * - ss
-     - 27
-     - 8.57
-     - 1.62
-     - V_GP
-   * - ss
-     - 125
-     - 8.73
-     - 1.62
-     - V_GP
-   * - ff
-     - -40
-     - 7.42
-     - 1.62
-     - V_GP
-   * - ff
-     - 27
-     - 7.77
-     - 1.62
-     - V_GP
-   * - ff
-     - 125
-     - 7.49
-     - 1.62
-     - V_GP
-   * - sf
-     - -40
-     - 7.30
-     - 1.62
-     - V_GP
-   * - sf
-     - 27
-     - 7.75
-     - 1.62
-     - V_GP
-   * - sf
-     - 125
-     - 7.91
-     - 1.62
-     - V_GP
-   * - fs
-     - -40
-     - 8.40
-     - 1.62
-     - VRING
-   * - fs
-     - 27
-     - 8.79
-     - 1.62
-     - VRING
-   * - fs
-     - 125
-     - 10.19
-     - 1.62
-     - VRING
+The response to the 50 mV supply step from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below as the worst value of each process corner over temperature and supply. No output rings at any of the 45 points (``make monitor-bias``, libs.tech/combined, ss with res and cap high, ff with res and cap low), and all outputs are back within 1 % after at most 0.62 us (VRING at fs, 125 C, 1.62 V). The largest excursion (``make monitor-bias``, libs.tech/combined, ss with res and cap high, ff with res and cap low), 4.69 % on V_GN at sf, 125 C, 1.62 V, is the fast edge of the step coupling through.
 
-The response to the 50 mV supply step from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below as the worst value of each process corner over temperature and supply. No output rings at any point, and all outputs are back within 1 % after at most 0.66 us (fs, 125 C, 1.62 V). The largest excursion, 5.88 % on V_GN at sf, -40 C, 1.62 V, is the fast edge of the step coupling through.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 14 24 12 14 24
-
-   * - Process
-     - step_settle (us)
-     - Where
-     - step_rings
-     - step_peak (%)
-     - Where
-   * - tt
-     - 0.30
-     - VRING, 125 C, 1.62 V
-     - 0
-     - 5.75
-     - V_GN, -40 C, 1.62 V
-   * - ss
-     - 0.34
-     - VRING, 125 C, 1.62 V
-     - 0
-     - 5.64
-     - V_GN, -40 C, 1.62 V
-   * - ff
-     - 0.28
-     - VRING, 125 C, 1.62 V
-     - 0
-     - 5.86
-     - V_GN, -40 C, 1.62 V
-   * - sf
-     - 0.24
-     - VRING, 125 C, 1.62 V
-     - 0
-     - 5.88
-     - V_GN, -40 C, 1.62 V
-   * - fs
-     - 0.66
-     - VRING, 125 C, 1.62 V
-     - 0
-     - 5.60
-     - V_GN, -40 C, 1.62 V
+.. include:: monitor_bias_tables.rst
+   :start-after: .. table-start: step
+   :end-before: .. table-end: step
 
 Supply current
 --------------
 
-The supply current at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below. It includes the 2 uA ring stand-in and the four mirror inputs of ``bias.sp``. Over all 45 points it runs from 6.88 to 10.84 uA.
+The supply current at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss with res and cap high, ff with res and cap low) is given below. It includes the 2 uA ring stand-in and the four mirror inputs of ``bias.sp``. Over all 45 points (``make monitor-bias``, libs.tech/combined, ss with res and cap high, ff with res and cap low) it runs from 6.93 uA (ss, -40 C, 1.62 V) to 9.88 uA (ff, 125 C, 1.98 V).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Process
-     - At -40 C (uA)
-     - At 27 C (uA)
-     - At 125 C (uA)
-   * - tt
-     - 7.56
-     - 8.23
-     - 9.39
-   * - ss
-     - 6.88
-     - 7.45
-     - 8.43
-   * - ff
-     - 8.50
-     - 9.30
-     - 10.73
-   * - sf
-     - 7.35
-     - 8.02
-     - 9.15
-   * - fs
-     - 7.77
-     - 8.44
-     - 9.76
+.. include:: monitor_bias_tables.rst
+   :start-after: .. table-start: supply_current
+   :end-before: .. table-end: supply_current
 
 Hand checks
 ===========
