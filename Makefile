@@ -145,6 +145,7 @@ monitor-bias: $(VENV)/ready build/netlist/monitor_bias.spice
 # 0.05 ns step (about 6 CPU hours, an hour on 8 cores)
 monitor-ring: $(VENV)/ready build/netlist/monitor.spice
 	$(PYTHON) -m taclight.monitor.ring --netlist build/netlist/monitor.spice --table doc/monitor_ring.csv
+	$(PYTHON) -m taclight.monitor.ring_tables --table doc/monitor_ring.csv --out doc/monitor_ring_tables.rst
 
 # gate-source voltages of standard and low-threshold PMOS at -40 C, the reason for pfet_01v8_lvt
 monitor-headroom: $(VENV)/ready

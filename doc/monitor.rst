@@ -8,13 +8,15 @@ Temperature and process monitor
 Design
 ======
 
-``monitor_bias`` is the bias of the temperature and process monitor. It gives the rings a PTAT current, a constant current, their regulated supply VRING and the gate drives of the skew modes, V_GN and V_GP. The cell is an xschem schematic and netlist under ``cells/monitor_bias`` and has no layout yet. The monitor's rings and readout are not built yet.
+``monitor_bias`` is the bias of the temperature and process monitor. It gives the rings a PTAT current, a constant current, their regulated supply VRING and the gate drives of the skew modes, V_GN and V_GP. The cell is an xschem schematic and netlist under ``cells/monitor_bias`` and has no layout yet. The monitor's top cell and its two rings are described from section 9 on; the readout (the temperature and the skew from the counts) is not built yet.
 
 The PTAT current comes from a beta multiplier. MN2 is eight times MN1 (K = 8) and has R1 in its source, and the loop carries n U_T ln(K) / R1. A cascoded pfet_01v8_lvt mirror closes the loop and copies the current in units of 100 nA. The CTAT current is the gate-source voltage of MA across the resistor RC. One PTAT unit and two CTAT units make the constant current, and RC is sized for zero slope at 27 C at tt. Each current leaves the cell twice, sourced from VPWR for the footer rail of a ring and sunk to VGND for its header rail. At tt, 27 C, 1.8 V the PTAT output is 200.1 nA and the constant current 328.1 nA (``make monitor-bias``).
 
 VRING is a linear regulator. Its reference is twice the constant current (two PTAT units and four CTAT units) in the resistor RV. An OTA drives a pfet_01v8_lvt pass device, and the divider RT, RB sets VRING to VREF (1 + RT/RB), 1.383 V at tt, 27 C, 1.8 V (``make monitor-bias``).
 
-V_GN and V_GP are the fixed gate-source voltages of the starving devices in MODE n and MODE p. V_GN is a PTAT current of 800 nA in RGN to VGND. V_GP is the drop across RGP, which carries 800 nA from VRING to the VGP port, where the header rail of MODE p sits. RGN and RGP are res_xhigh_po like R1, which makes each drive n U_T ln(K) times a resistor ratio (D41). Neither depends on the resistor or transistor corner, and both are proportional to absolute temperature. At tt, 1.8 V, V_GN is 0.635, 0.800 and 1.062 V at -40, 27 and 125 C (``make monitor-bias``).
+V_GN and V_GP are the fixed gate-source voltages of the starving devices in MODE n and MODE p. V_GN is twice the constant current (2 PTAT units and 4 CTAT units, 656 nA at tt, 27 C) in RGN to VGND. V_GP is the drop across RGP, which carries twice the constant current (two copies of MNK) from VRING to the VGP port, where the header rail of MODE p sits. RGN and RGP are res_xhigh_po like RV, so that neither drive follows a regulator error or the resistor corner (D41). Both are flat in temperature: at tt, 1.8 V, V_GN is 0.754, 0.750 and 0.758 V and V_GP 0.850, 0.847 and 0.858 V at -40, 27 and 125 C (``make monitor-bias``). Through the CTAT units both move with the NMOS corner, V_GN by -31.0 mV (sf) to +43.4 mV (fs) from tt and V_GP by -34.9 to +49.0 mV (``make monitor-bias``, worst at 125 C, 1.98 V). They move together, so the skew ratio, which compares the two modes, keeps most of its separation (section 10.4).
+
+The drives were PTAT (800 nA in RGN and RGP, 0.635 to 1.062 V over -40 to 125 C) until the rings were built. With those, MODE p of the lvt header ran 3 to more than 7 us a period at ss and sf, -40 C, about 140 counts in 1 ms, and at 125 C the driven edge fell to about half of the period at fs, because the drive then came close to the fully-on device's (scratch runs of the ring with ideal sources, not kept). A flat drive keeps each starving device's overdrive near 0.3 V over temperature.
 
 The start-up branch senses the loop current with MS2 against a weak pull-up. While the loop is off, its node SU rises and MS1 and MS6 pull the PMOS gate line VPG and the cascode gate VBPC low. Once the loop runs, MS2 holds SU low and the branch turns off. The cell has no enable input and runs whenever VPWR is up. The monitor's enable will be part of the top cell.
 
@@ -78,15 +80,15 @@ NMOS devices are nfet_01v8. All PMOS mirrors and cascodes, the OTA load, the pas
    * - Start-up
      - MS2 4 x nfet 8/2 with its gate on that of MN1. Pull-up of three pfet_01v8 0.42/15 in series. MS1 (on VPG) and MS6 (on VBPC) nfet 0.42/15.
    * - NMOS copy source
-     - MND nfet 2/8 diode fed by 2 PTAT units. Copies XMNO1 (IPTAT_P), XMT (OTA tail, 2 copies) and XMNG (VGP, 4 copies).
+     - MND nfet 2/8 diode fed by 2 PTAT units. Copies XMNO1 (IPTAT_P) and XMT (OTA tail, 2 copies).
    * - CTAT current
      - MA nfet 4/2 biased by 2 PTAT units. Follower MB 2 x nfet 4/1 puts Vgs(MA) across RC (L = 155 um). The drain current of MB, about 460 nA at tt, 27 C, is the CTAT reference VPC of 4 lvt units with a wide-swing cascode. XCY nfet 4/4 gate capacitor on node cy.
    * - Constant current
-     - ICONST_N is 1 PTAT unit and 2 CTAT units of the 4-unit CTAT diode. ICONST_P through the diode MNK, fed likewise.
+     - ICONST_N is 1 PTAT unit and 2 CTAT units of the 4-unit CTAT diode. ICONST_P through the diode MNK, fed likewise. MNK also feeds XMNG (VGP, 2 copies).
    * - Ring supply
      - VREF from 2 PTAT units and 4 CTAT units in RV (L = 184 um). OTA with nfet 4/1 pair, lvt 4/2 load and a tail of 2 x 2/8 copies of MND (400 nA). Pass device lvt 4/1 x 2. Divider RT, RB (L = 219 um and 394 um). XCC lvt 16/16 x 3 gate capacitor from the pass gate PG to VPWR. XCL nfet 4/4 on VRING.
    * - Drives
-     - V_GN from 8 PTAT units (800 nA) in RGN (L = 135.6 um, about 1 MOhm) to VGND. V_GP from 4 copies of MND (800 nA) sunk through RGP (L = 135.7 um) from VRING.
+     - V_GN from 2 PTAT units (MPG) and 4 CTAT units (MPG2), 656 nA at tt, 27 C, in RGN (L = 155 um, about 1.14 MOhm) to VGND. V_GP from 2 copies of MNK (656 nA) sunk through RGP (L = 175.8 um) from VRING.
 
 The start-up pulls the cascode gate VBPC as well as VPG, because a version that pulled only VPG stayed at zero current with the cascodes held off. The planted fault of section 8 ties MS6's gate to VGND and shows the same. The pull-up devices are 15 um long because 0.42/20 um devices stopped every ss run (D45). MS1 and MS6 are 15 um long as well, since longer devices failed the operating point at t = 0 at ss and shorter ones overshot the core current and slowed VRING.
 
@@ -209,17 +211,17 @@ Four figures are compared with hand calculations at tt, 27 C, 1.8 V by ``make ha
      - 199.84 nA, n U_T ln(K) / R1 with n = 1.252 (1 + gmbs/gm of MN1 from the run), K = 8 from the netlist and R1 = 336.9 kOhm from the kit's 2000 Ohm/sq and the model's geometry
      - 1.001
    * - VRING
-     - 1.3827 V
+     - 1.3828 V
      - 1.3849 V, VREF (1 + RT/RB)
      - 0.998
    * - V_GN
-     - 0.8001 V
-     - 0.8003 V, 800.4 nA in RGN
+     - 0.7499 V
+     - 0.7500 V, 656.2 nA (twice ICONST, read as the drain current of the ICONST_N load) in RGN
      - 1.000
    * - V_GP
-     - 0.7998 V
-     - 0.8009 V, 800.3 nA in RGP
-     - 0.999
+     - 0.8472 V
+     - 0.8507 V, 656.1 nA (twice MNK's current) in RGP
+     - 0.996
 
 Hold-out cases
 ==============

@@ -140,6 +140,33 @@ def test_a_slow_and_a_fast_cycle_are_both_out_of_band_in_either_order(first, sec
     assert settled * 1e6 == pytest.approx(3.3, abs=1e-9)  # 0.1 + 6 x 0.4 + 0.41 + 0.39 us
 
 
+def test_an_alternation_of_odd_and_even_periods_settles_as_pairs():
+    # +-1 % about 400 ns for four cycles: every single period is out of a 0.5 % band,
+    # every two-cycle mean is in it
+    plan = listed(404.0, 396.0, 404.0, 396.0, *[400.0] * 12)
+    assert rings.settle_after(*out(plan, 8000), VDD / 2, 0.0, 8e-6, 0.005) == pytest.approx(100e-9, abs=1e-15)
+
+
+def test_a_pair_just_past_the_band_is_unsettled():
+    plan = listed(400.0, 404.1, 400.0, *[400.0] * 12)   # pair means 402.05 ns, 0.51 % off
+    settled = rings.settle_after(*out(plan, 8000), VDD / 2, 0.0, 8e-6, 0.005)
+    assert settled == pytest.approx((100 + 400 + 404.1) * 1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("late", [410.0, 390.0])
+def test_count_error_adds_the_cycles_after_the_blanking(late):
+    # one cycle 10 ns off at 2.5 us, counted from a 2 us blanking into a 1 ms window
+    plan = listed(*[400.0] * 6, late, *[400.0] * 12)
+    error = rings.count_error(*out(plan, 8000), VDD / 2, 0.0, 8e-6, 2e-6)
+    assert error * 1e9 == pytest.approx((late - 400.0) * 1e-9 / 1e-3 * 1e9, abs=1e-6)
+    assert rings.count_error(*out(plan, 8000), VDD / 2, 0.0, 8e-6, 3e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_count_error_needs_four_cycles():
+    with pytest.raises(rings.RingError, match="four are needed"):
+        rings.count_error(*out([(0, 400.0)], 1300), VDD / 2, 0.0, 1.3e-6, 0.0)
+
+
 def test_mean_between_is_exact_on_a_ramp():
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
     assert rings.mean_between(times, times, 1.0, 3.0) == 2.0

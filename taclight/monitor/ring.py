@@ -38,6 +38,10 @@ LIMITS = (("startup_us", "max", 10.0),
           ("p_edge_share", "min", 0.5))
 
 
+# --reuse: read the waveforms of an earlier run whose deck and netlist are the same
+REUSE = False
+
+
 class RingRunError(Exception):
     pass
 
@@ -73,7 +77,15 @@ def run_point(job):
 
 def measure_point(job):
     name, folder, netlist, process, temp, vdd, fine = job
-    bench.run(deck_text(name, netlist, process, temp, vdd, fine), folder, ())
+    text = deck_text(name, netlist, process, temp, vdd, fine)
+    # a run whose deck, netlist and waveforms are all in place is read again, not re-simulated
+    deck, waves, log = Path(folder) / "run.sp", Path(folder) / f"{name}.txt", Path(folder) / "run.log"
+    netlist_copy = Path(folder) / "netlist.spice"
+    reuse = (REUSE and deck.is_file() and deck.read_text() == text and waves.is_file() and log.is_file()
+             and netlist_copy.is_file() and netlist_copy.read_text() == Path(netlist).read_text())
+    if not reuse:
+        bench.run(text, folder, ())
+        netlist_copy.write_text(Path(netlist).read_text())
     if name == "ring":
         signals = rings.RING_SIGNALS if not fine else tuple(s for s in rings.RING_SIGNALS if not s.startswith("v(out_t"))
         figures_of = rings.ring_figures
@@ -149,7 +161,11 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build/monitor_ring"))
     parser.add_argument("--table", default=str(ROOT / "doc/monitor_ring.csv"))
     parser.add_argument("--command", default="make monitor-ring")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the waveforms of runs whose deck and netlist have not changed")
     args = parser.parse_args(argv)
+    global REUSE
+    REUSE = args.reuse
 
     workers = len(os.sched_getaffinity(0))
     started = time.time()
