@@ -51,11 +51,19 @@ Bvr1     vr1      0        V = v(fvr) + {delta}
 Bvp1     vp1      0        V = v(fvp) + {delta}
 Bvn2     vn2      0        V = v(fvn) + {delta}
 Bvp2     vp2      0        V = v(fvp) - {delta}
-XT0      xdut.SELB_B xdut.SELB xdut.SELB_B xdut.SELN xdut.SELN_B xdut.SELP xdut.SELP_B
+* The twins take the decoder's lines through ideal buffers, so that their
+* switching does not reach the cell's rail switches through the lines' gates.
+Esbb     tselb_b  0        xdut.SELB_B 0 1
+Esb      tselb    0        xdut.SELB   0 1
+Esn      tseln    0        xdut.SELN   0 1
+Esnb     tseln_b  0        xdut.SELN_B 0 1
+Esp      tselp    0        xdut.SELP   0 1
+Espb     tselp_b  0        xdut.SELP_B 0 1
+XT0      tselb_b  tselb    tselb_b  tseln    tseln_b  tselp    tselp_b
 +        tin0 tip0 vn0 vp0 vr0 OUT_T0 VPWR VGND VPWR VGND monitor_ring
-XT1      xdut.SELB_B xdut.SELB xdut.SELB_B xdut.SELN xdut.SELN_B xdut.SELP xdut.SELP_B
+XT1      tselb_b  tselb    tselb_b  tseln    tseln_b  tselp    tselp_b
 +        tin1 tip1 vn0 vp1 vr1 OUT_T1 VPWR VGND VPWR VGND monitor_ring
-XT2      xdut.SELB_B xdut.SELB xdut.SELB_B xdut.SELN xdut.SELN_B xdut.SELP xdut.SELP_B
+XT2      tselb_b  tselb    tselb_b  tseln    tseln_b  tselp    tselp_b
 +        tin2 tip2 vn2 vp2 vr0 OUT_T2 VPWR VGND VPWR VGND monitor_ring
 Ct0      OUT_T0   VGND     20f
 Ct1      OUT_T1   VGND     20f
