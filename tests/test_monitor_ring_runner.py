@@ -57,11 +57,13 @@ def test_the_fine_comparison_needs_its_point_and_figure():
 
 def good():
     return {"process": "tt", "temp": 27, "vdd": 1.8, "startup_us": 6.0, "sat_margin_n_v": 0.5,
-            "sat_margin_p_v": 0.5, "n_edge_share": 0.8, "p_edge_share": 0.8}
+            "sat_margin_p_v": 0.5, "n_sat_margin_v": 0.5, "p_sat_margin_v": 0.5, "swing_pct": 99.0,
+            "n_edge_share": 0.8, "p_edge_share": 0.8}
 
 
 @pytest.mark.parametrize("name, value", [("startup_us", 10.001), ("sat_margin_n_v", -0.001),
-                                         ("sat_margin_p_v", -0.001), ("n_edge_share", 0.499),
+                                         ("sat_margin_p_v", -0.001), ("n_sat_margin_v", -0.001),
+                                         ("p_sat_margin_v", -0.001), ("swing_pct", 94.99), ("n_edge_share", 0.499),
                                          ("p_edge_share", 0.499)])
 def test_a_figure_just_past_its_limit_is_a_miss(name, value):
     row = dict(good(), **{name: value})
@@ -69,7 +71,8 @@ def test_a_figure_just_past_its_limit_is_a_miss(name, value):
     assert len(found) == 1 and found[0].startswith(f"{name} = ")
 
 
-@pytest.mark.parametrize("name, value", [("startup_us", 10.0), ("sat_margin_n_v", 0.0), ("n_edge_share", 0.5)])
+@pytest.mark.parametrize("name, value", [("startup_us", 10.0), ("sat_margin_n_v", 0.0), ("swing_pct", 95.0),
+                                         ("n_edge_share", 0.5)])
 def test_a_figure_at_its_limit_is_no_miss(name, value):
     assert ring.misses([dict(good(), **{name: value})]) == []
 

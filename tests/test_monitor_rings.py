@@ -234,23 +234,25 @@ def test_a_ring_never_within_the_band_fails():
 # -----------------------------------------------------------------------------
 
 N, P = 380.0, 420.0
+B_N, B_P, B_2, END = (start * 1e9 for start in (rings.SEGMENTS[1][1], rings.SEGMENTS[2][1], rings.SEGMENTS[3][1],
+                                                rings.SEGMENTS[3][2]))
 PLANS = {
-    "v(out_ptat)": [(0, 600.0), (20000, 650.0), (40000, 600.0)],
-    "v(out_const)": [(0, 440.0), (20000, 500.0), (21000, N), (30000, 500.0), (31000, P), (40000, 440.0)],
-    "v(out_t0)": [(0, 400.0), (20000, N), (30000, P), (40000, 400.0)],
-    "v(out_t1)": [(0, 400.0), (20000, N * (1 + 0.01 * rings.DELTA_MV)), (30000, P * (1 + 0.002 * rings.DELTA_MV)),
-                  (40000, 400.0)],
-    "v(out_t2)": [(0, 400.0), (20000, N * (1 - 0.005 * rings.DELTA_MV)), (30000, P * (1 + 0.004 * rings.DELTA_MV)),
-                  (40000, 400.0)],
+    "v(out_ptat)": [(0, 600.0), (B_N, 650.0), (B_2, 600.0)],
+    "v(out_const)": [(0, 440.0), (B_N, 500.0), (B_N + 1000, N), (B_P, 500.0), (B_P + 1000, P), (B_2, 440.0)],
+    "v(out_t0)": [(0, 400.0), (B_N, N), (B_P, P), (B_2, 400.0)],
+    "v(out_t1)": [(0, 400.0), (B_N, N * (1 + 0.01 * rings.DRING_MV)), (B_P, P * (1 + 0.002 * rings.DRING_MV)),
+                  (B_2, 400.0)],
+    "v(out_t2)": [(0, 400.0), (B_N, N * (1 - 0.005 * rings.DELTA_MV)), (B_P, P * (1 + 0.004 * rings.DELTA_MV)),
+                  (B_2, 400.0)],
 }
-SUPPLY = [(0.0, 2e-6), (20000.0, 2e-6), (20001.0, 1.5e-6), (30000.0, 1.5e-6), (30001.0, 1.7e-6), (40000.0, 1.7e-6),
-          (40001.0, 2e-6)]  # steps just after each segment's end
+SUPPLY = [(0.0, 2e-6), (B_N, 2e-6), (B_N + 1, 1.5e-6), (B_P, 1.5e-6), (B_P + 1, 1.7e-6), (B_2, 1.7e-6),
+          (B_2 + 1, 2e-6)]  # steps just after each segment's end
 
 
-def ring_columns(end=50000.0, plans=PLANS):
+def ring_columns(end=END, plans=PLANS):
     waves = {name: [(0.0, 0.5)] for name in rings.RING_SIGNALS}
     waves.update({name: ring(plan, end) for name, plan in plans.items()})
-    delays = lambda t: (30.0, 10.0) if 20000 <= t < 30000 else (10.0, 50.0)  # noqa: E731
+    delays = lambda t: (30.0, 10.0) if B_N <= t < B_P else (10.0, 50.0)  # noqa: E731
     waves.update({f"v(xdut.xrc.y{k})": s for k, s in zip((2, 3, 4, 5), chain(delays, end))})
     waves.update({"v(xdut.vring)": [(0.0, VRING)], "vgp_drop": [(0.0, 0.6)], "isupply": SUPPLY,
                   "vdsat_n": [(0.0, 0.2)], "vds_p": [(0.0, 0.6)], "vdsat_p": [(0.0, 0.25)]})
@@ -258,7 +260,7 @@ def ring_columns(end=50000.0, plans=PLANS):
 
 
 def first_after(name, at):
-    return min(t for t in rises(PLANS[name], 50000) if t >= at)
+    return min(t for t in rises(PLANS[name], END) if t >= at)
 
 
 def test_ring_figures_from_constant_periods_per_segment():
@@ -267,34 +269,43 @@ def test_ring_figures_from_constant_periods_per_segment():
                 "both2_const_period_ns": 440, "n_const_period_ns": N, "p_const_period_ns": P, "n_t0_period_ns": N,
                 "p_t0_period_ns": P}
     assert {name: figures[name] for name in expected} == pytest.approx(expected, abs=1e-6)
-    skew = (1 + 0.01 * rings.DELTA_MV) / (1 + 0.002 * rings.DELTA_MV)  # (n_t1 / p_t1) / (n_t0 / p_t0)
+    skew = (1 + 0.01 * rings.DRING_MV) / (1 + 0.002 * rings.DRING_MV)  # (n_t1 / p_t1) / (n_t0 / p_t0)
     sensitivities = {"n_vring_pct_mv": 1.0, "p_vring_pct_mv": 0.2, "n_drive_pct_mv": -0.5, "p_drive_pct_mv": 0.4,
-                     "skew_vring_pct_mv": (skew - 1) * 100 / rings.DELTA_MV}
+                     "skew_vring_pct_mv": (skew - 1) * 100 / rings.DRING_MV}
     assert {name: figures[name] for name in sensitivities} == pytest.approx(sensitivities, abs=1e-9)
     assert figures["skew_ratio"] == pytest.approx(N / P, abs=1e-9)
     assert figures["n_edge_share"] == pytest.approx(0.75, abs=1e-9)
     assert figures["p_edge_share"] == pytest.approx(50 / 60, abs=1e-9)
-    blanks = {"blank_n_us": (first_after("v(out_const)", 21000) - 20000) / 1000,
-              "blank_p_us": (first_after("v(out_const)", 31000) - 30000) / 1000,
-              "blank_both_ptat_us": (first_after("v(out_ptat)", 40000) - 40000) / 1000,
-              "blank_both_const_us": (first_after("v(out_const)", 40000) - 40000) / 1000}
+    blanks = {"blank_n_us": (first_after("v(out_const)", B_N + 1000) - B_N) / 1000,
+              "blank_p_us": (first_after("v(out_const)", B_P + 1000) - B_P) / 1000,
+              "blank_both_ptat_us": (first_after("v(out_ptat)", B_2) - B_2) / 1000,
+              "blank_both_const_us": (first_after("v(out_const)", B_2) - B_2) / 1000}
     assert {name: figures[name] for name in blanks} == pytest.approx(blanks, abs=1e-9)
     assert figures["blank_us"] == pytest.approx(max(blanks.values()), abs=1e-9)
     currents = {"both_supply_current_ua": 2.0, "n_supply_current_ua": 1.5, "p_supply_current_ua": 1.7}
     assert {name: figures[name] for name in currents} == pytest.approx(currents, abs=1e-9)
-    levels = {"n_vgn_v": 0.5, "p_vgp_drop_v": 0.6, "sat_margin_n_v": 0.3, "sat_margin_p_v": 0.35}
-    assert {name: figures[name] for name in levels} == pytest.approx(levels, abs=1e-12)
+    levels = {"n_vgn_v": 0.5, "p_vgp_drop_v": 0.6, "sat_margin_n_v": 0.3, "sat_margin_p_v": 0.35,
+              "n_sat_margin_v": 0.3, "p_sat_margin_v": 0.35, "swing_pct": 100.0}
+    assert {name: figures[name] for name in levels} == pytest.approx(levels, abs=1e-9)
+    assert abs(figures["count_error_n_pct"]) < 1e-9 and abs(figures["count_error_p_pct"]) < 1e-9
 
 
 def test_a_run_that_ends_early_fails():
-    with pytest.raises(rings.RingError, match="the run ends at 49.00 us, before 50 us"):
-        rings.ring_figures(ring_columns(49000.0), VDD)
+    with pytest.raises(rings.RingError, match="before 38 us"):
+        rings.ring_figures(ring_columns(END - 1000), VDD)
 
 
 def test_a_period_settling_after_the_blanking_fails():
-    plans = dict(PLANS, **{"v(out_const)": [(0, 440.0), (20000, N), (30000, 500.0), (36000, P), (40000, 440.0)]})
-    with pytest.raises(rings.RingError, match="later than the stated blanking of 5 us"):
+    plans = dict(PLANS, **{"v(out_const)": [(0, 440.0), (B_N, N), (B_P, 500.0), (B_2 - 3000, P), (B_2, 440.0)]})
+    with pytest.raises(rings.RingError, match="later than the stated blanking of 3 us"):
         rings.ring_figures(ring_columns(plans=plans), VDD)
+
+
+def test_a_ring_that_does_not_swing_to_its_rails_is_seen():
+    columns = ring_columns()
+    columns["v(xdut.xrc.y4)"] = [0.1 + 0.8 * value for value in columns["v(xdut.xrc.y4)"]]
+    figures = rings.ring_figures(columns, VDD)
+    assert figures["swing_pct"] == pytest.approx(80.0, abs=1e-6)
 
 
 # -----------------------------------------------------------------------------

@@ -10,16 +10,18 @@
 
 .param vdd   = 1.8
 .param ramp  = 1u
-* step of the twins' drive and ring supply for the sensitivities
+* steps of the twins' drive and ring supply for the sensitivities; the ring
+* supply's is larger, because a period moves only about 0.05 %/mV with it
 .param delta = 5m
+.param dring = 20m
 
 * Supply ramp from 0 V with every node at 0 V (uic), EN tied to the supply.
-* MODE both until 20 us, MODE n until 30 us, MODE p until 40 us, MODE both
-* again until 50 us; each MODE line changes in 1 ns.
+* MODE both until 14 us, MODE n until 23 us, MODE p until 32 us, MODE both
+* again until 38 us; each MODE line changes in 1 ns.
 Vdd      VPWR     0        pwl(0 0 {ramp} {vdd})
 Vgnd     VGND     0        0
-Vmn      MODE_N   0        pwl(0 0 20u 0 20.001u {vdd} 30u {vdd} 30.001u 0)
-Vmp      MODE_P   0        pwl(0 0 30u 0 30.001u {vdd} 40u {vdd} 40.001u 0)
+Vmn      MODE_N   0        pwl(0 0 14u 0 14.001u {vdd} 23u {vdd} 23.001u 0)
+Vmp      MODE_P   0        pwl(0 0 23u 0 23.001u {vdd} 32u {vdd} 32.001u 0)
 
 * Cell under test and the counters' inputs
 Xdut     VPWR     MODE_N   MODE_P   OUT_PTAT OUT_CONST VPWR VGND VPWR VGND monitor
@@ -32,7 +34,7 @@ Cconst   OUT_CONST VGND    20f
 * the cell's VRING, V_GN and V_GP, filtered over 1 us so that the cell's
 * ripple is not copied, and runs only while the cell is in MODE n or p (EN
 * from the decoder's SELB_B). T0 is nominal, T1 has VRING and V_GP raised by
-* delta (the drop V_GP below VRING held), T2 has V_GN raised by delta and V_GP
+* dring (the drop V_GP below VRING held), T2 has V_GN raised by delta and V_GP
 * lowered by delta (both drives raised). The twins' bias inputs are unused in
 * MODE n and p and sit at their mirror diodes.
 Evr      evr      0        xdut.VRING 0 1
@@ -47,8 +49,8 @@ Cvp      fvp      0        1p
 Bvr0     vr0      0        V = v(fvr)
 Bvn0     vn0      0        V = v(fvn)
 Bvp0     vp0      0        V = v(fvp)
-Bvr1     vr1      0        V = v(fvr) + {delta}
-Bvp1     vp1      0        V = v(fvp) + {delta}
+Bvr1     vr1      0        V = v(fvr) + {dring}
+Bvp1     vp1      0        V = v(fvp) + {dring}
 Bvn2     vn2      0        V = v(fvn) + {delta}
 Bvp2     vp2      0        V = v(fvp) - {delta}
 * The twins take the decoder's lines through ideal buffers, so that their
@@ -74,15 +76,18 @@ Ct2      OUT_T2   VGND     20f
 set num_threads = 1
 set wr_vecnames
 set wr_singlescale
-* reltol 1e-4 over the whole run, the MODE n and p segments included (D42)
+* reltol 1e-4 and a 0.5 ns step over the whole run, the MODE n and p
+* segments included (D42); at 1 ns the MODE p period scattered by 0.15 to
+* 0.27 % from cycle to cycle
 option reltol = 1e-4
 * Drain-source and saturation voltages of stage 3's starving devices in the
 * constant-current ring, which carries the higher of the two bias currents
+* in MODE both and runs alone in MODE n and p
 save v(OUT_PTAT) v(OUT_CONST) v(OUT_T0) v(OUT_T1) v(OUT_T2) v(xdut.VRING) v(xdut.VGN) v(xdut.VGP)
 + v(xdut.xrc.y2) v(xdut.xrc.y3) v(xdut.xrc.y4) v(xdut.xrc.y5) i(Vdd)
 + @m.xdut.xrc.xmnf3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrc.xmnf3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xrc.xmph3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xrc.xmph3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 1n 50u 0 1n uic
+tran 0.5n 38u 0 0.5n uic
 let vgp_drop = v(xdut.VRING) - v(xdut.VGP)
 let isupply = -i(Vdd)
 let vds_n = abs(@m.xdut.xrc.xmnf3.msky130_fd_pr__nfet_01v8_lvt[vds])

@@ -30,12 +30,13 @@ Cconst   OUT_CONST VGND    20f
 set num_threads = 1
 set wr_vecnames
 set wr_singlescale
-option reltol = 1e-4
+* reltol 1e-3 is enough for periods to 1 %; ring.sp runs the periods at 1e-4
+option reltol = 1e-3
 * The bias currents are read as the drain currents of the rings' mirror
 * diodes, which carry them in MODE both.
 save v(OUT_PTAT) v(OUT_CONST) v(xdut.VRING) v(xdut.VGN) v(xdut.VGP) i(Vdd)
 + @m.xdut.xrp.xmdn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xrc.xmdn.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 1n 22u 0 1n uic
+tran 1n 16u 0 1n uic
 let iptat = @m.xdut.xrp.xmdn.msky130_fd_pr__nfet_01v8_lvt[id]
 let iconst = @m.xdut.xrc.xmdn.msky130_fd_pr__nfet_01v8_lvt[id]
 let vgp_drop = v(xdut.VRING) - v(xdut.VGP)

@@ -21,8 +21,8 @@ from taclight.monitor import bias, rings, settle
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ("ring", "startup")
-TRAN = "tran 1n 50u 0 1n uic"
-FINE_TRAN = "tran 0.05n 50u 0 0.05n uic"
+TRAN = "tran 0.5n 38u 0 0.5n uic"
+FINE_TRAN = "tran 0.05n 38u 0 0.05n uic"
 FINE_POINT = ("tt", 27, 1.8)
 FINE_LIMIT = 0.001
 
@@ -34,6 +34,9 @@ POINTS = tuple((process, temp, vdd) for process in bench.PROCESSES
 LIMITS = (("startup_us", "max", 10.0),
           ("sat_margin_n_v", "min", 0.0),
           ("sat_margin_p_v", "min", 0.0),
+          ("n_sat_margin_v", "min", 0.0),
+          ("p_sat_margin_v", "min", 0.0),
+          ("swing_pct", "min", 95.0),
           ("n_edge_share", "min", 0.5),
           ("p_edge_share", "min", 0.5))
 

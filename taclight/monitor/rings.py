@@ -14,11 +14,11 @@ RING_SIGNALS = ("v(out_ptat)", "v(out_const)", "v(out_t0)", "v(out_t1)", "v(out_
                 "vds_n", "vdsat_n", "vds_p", "vdsat_p")
 
 # The segments of ring.sp: (name, start, end) in seconds; each starts at a MODE change
-SEGMENTS = (("both", 0.0, 20e-6), ("n", 20e-6, 30e-6), ("p", 30e-6, 40e-6), ("both2", 40e-6, 50e-6))
+SEGMENTS = (("both", 0.0, 14e-6), ("n", 14e-6, 23e-6), ("p", 23e-6, 32e-6), ("both2", 32e-6, 38e-6))
 
 # Time after a MODE change that the counter's user blanks, and the settling
 # band that the bench holds the run to within it
-BLANK = 5e-6
+BLANK = 3e-6
 BLANK_BAND = 0.005
 
 # A run fails if its last three periods differ by more than this
@@ -28,8 +28,9 @@ SPREAD_LIMIT = 0.01
 STARTUP_BAND = 0.01
 STARTUP_HOLD = 3
 
-# Ring supply step of the twin rings (benches/monitor/ring.sp, param delta)
+# Steps of the twin rings (benches/monitor/ring.sp, params delta and dring)
 DELTA_MV = 5.0
+DRING_MV = 20.0
 
 # Window of the external counters
 WINDOW = 1e-3
@@ -235,25 +236,29 @@ def ring_figures(columns, vdd):
                                                                    0.0) * 100
         if twins:
             t0 = figures[f"{mode}_t0_period_ns"]
-            figures[f"{mode}_vring_pct_mv"] = (figures[f"{mode}_t1_period_ns"] / t0 - 1) * 100 / DELTA_MV
+            figures[f"{mode}_vring_pct_mv"] = (figures[f"{mode}_t1_period_ns"] / t0 - 1) * 100 / DRING_MV
             figures[f"{mode}_drive_pct_mv"] = (figures[f"{mode}_t2_period_ns"] / t0 - 1) * 100 / DELTA_MV
         stages = [columns[f"v(xdut.xrc.y{k})"] for k in (2, 3, 4, 5)]
         ring_level = mean_between(times, columns["v(xdut.vring)"], end - 2e-6, end) / 2
         figures[f"{mode}_edge_share"] = edge_share(times, stages, ring_level, start + BLANK, end,
                                                    "fall" if mode == "n" else "rise")
+        figures[f"{mode}_sat_margin_v"] = saturation_margins(columns, start + BLANK, end)[0 if mode == "n" else 1]
+        figures[f"{mode}_swing_pct"] = swing(columns, start + BLANK, end)
         figures[f"{mode}_vring_v"] = mean_between(times, columns["v(xdut.vring)"], end - 2e-6, end)
         figures[f"{mode}_supply_current_ua"] = mean_between(times, columns["isupply"], end - 2e-6, end) * 1e6
     figures["n_vgn_v"] = mean_between(times, columns["v(xdut.vgn)"], segment["n"][1] - 2e-6, segment["n"][1])
     figures["p_vgp_drop_v"] = mean_between(times, columns["vgp_drop"], segment["p"][1] - 2e-6, segment["p"][1])
     start, end = segment["both"]
     figures["sat_margin_n_v"], figures["sat_margin_p_v"] = saturation_margins(columns, start, end)
+    figures["both_swing_pct"] = swing(columns, end - 3e-6, end)
+    figures["swing_pct"] = min(figures["both_swing_pct"], figures["n_swing_pct"], figures["p_swing_pct"])
     figures["both_vring_v"] = mean_between(times, columns["v(xdut.vring)"], end - 2e-6, end)
     figures["both_supply_current_ua"] = mean_between(times, columns["isupply"], end - 2e-6, end) * 1e6
     # the skew reading: MODE n over MODE p period of the constant-current ring
     figures["skew_ratio"] = figures["n_const_period_ns"] / figures["p_const_period_ns"]
     if twins:
         ratio0 = figures["n_t0_period_ns"] / figures["p_t0_period_ns"]
-        figures["skew_vring_pct_mv"] = ((figures["n_t1_period_ns"] / figures["p_t1_period_ns"]) / ratio0 - 1) * 100 / DELTA_MV
+        figures["skew_vring_pct_mv"] = ((figures["n_t1_period_ns"] / figures["p_t1_period_ns"]) / ratio0 - 1) * 100 / DRING_MV
     figures["blank_us"] = max(figures["blank_n_us"], figures["blank_p_us"],
                               figures["blank_both_ptat_us"], figures["blank_both_const_us"])
     if figures["blank_us"] > BLANK * 1e6:
@@ -278,6 +283,21 @@ def saturation_margins(columns, start, end):
         margins.append(min(interpolate(times, columns[f"vds_{name}"], t) - interpolate(times, columns[f"vdsat_{name}"], t)
                            for t in edges))
     return margins
+
+
+def swing(columns, start, end):
+    """Least swing of the constant-current ring's stage outputs y2 to y5
+    between start and end, as a percentage of the mean VRING there."""
+    times = columns["time"]
+    vring = mean_between(times, columns["v(xdut.vring)"], start, end)
+    inside = [index for index, time in enumerate(times) if start <= time <= end]
+    if not inside:
+        raise RingError(f"no samples between {start * 1e6:.2f} and {end * 1e6:.2f} us")
+    swings = []
+    for k in (2, 3, 4, 5):
+        values = [columns[f"v(xdut.xrc.y{k})"][index] for index in inside]
+        swings.append((min(max(values), vring) - max(min(values), 0.0)) / vring * 100)
+    return min(swings)
 
 
 def interpolate(times, values, at):
