@@ -144,9 +144,12 @@ monitor-bias: $(VENV)/ready build/netlist/monitor_bias.spice
 # and 125 C and both supply ends and at 27 C, 1.8 V, and one ring run with a
 # 0.05 ns step (about 6 CPU hours, an hour on 8 cores)
 monitor-ring: $(VENV)/ready build/netlist/monitor.spice
-	$(PYTHON) -m taclight.monitor.ring --netlist build/netlist/monitor.spice --table doc/monitor_ring.csv $(MONITOR_RING_FLAGS)
-	$(PYTHON) -m taclight.monitor.ring_tables --table doc/monitor_ring.csv --out doc/monitor_ring_tables.rst
-	$(PYTHON) -m taclight.monitor.classes --table doc/monitor_ring.csv --out doc/monitor_classes.rst
+	status=0; $(PYTHON) -m taclight.monitor.ring --netlist build/netlist/monitor.spice --table doc/monitor_ring.csv \
+	    $(MONITOR_RING_FLAGS) || status=$$?; \
+	test $$status -lt 2 || exit 1; \
+	$(PYTHON) -m taclight.monitor.ring_tables --table doc/monitor_ring.csv --out doc/monitor_ring_tables.rst || exit 1; \
+	$(PYTHON) -m taclight.monitor.classes --table doc/monitor_ring.csv --out doc/monitor_classes.rst || status=1; \
+	exit $$status
 
 # gate-source voltages of standard and low-threshold PMOS at -40 C, the reason for pfet_01v8_lvt
 monitor-headroom: $(VENV)/ready

@@ -177,8 +177,9 @@ def main(argv=None):
         rows, fine = characterise(args.netlist, args.out, workers)
         difference, fine_ok = fine_check(rows, fine)
     except (RingRunError, bias.BiasError, bench.BenchError, settle.SettleError) as error:
+        # no table is written; exit 2 tells the Makefile not to render the old one
         print(f"error: {error}", file=sys.stderr)
-        return 1
+        return 2
     cpu = os.times()
     write_table(rows, args.table, args.command)
     for name, sense in (("startup_us", "max"), ("supply_current_ua", "max"), ("both_ptat_period_ns", "max"),
