@@ -192,7 +192,7 @@ def main(argv=None):
         row, value = bias.extreme(rows, name, sense)
         print(f"{name:22s} {sense} {value:10.4g} at {row['process']}, {row['temp']} C, {row['vdd']} V")
     print(f"skew ratio at {FINE_POINT}: {fine['skew_ratio']:.6g} with a 0.05 ns step, "
-          f"{difference * 100:+.4f} % at 1 ns (limit {FINE_LIMIT:.1%})")
+          f"{difference * 100:+.4f} % at the bench's step (limit {FINE_LIMIT:.1%})")
     child = cpu.children_user + cpu.children_system - cpu_start.children_user - cpu_start.children_system
     print(f"runs {len(rows) * len(BENCHES) + 1}, {time.time() - started:.1f} s wall, {child:.1f} s of ngspice CPU")
     found = misses(rows)

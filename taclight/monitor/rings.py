@@ -23,6 +23,10 @@ BLANK_BAND = 0.005
 
 # A run fails if its last three periods differ by more than this
 SPREAD_LIMIT = 0.01
+# The twin rings of ring.sp follow the cell's drives through a 1 us filter and
+# may still drift after a MODE change; they are held to this, and each
+# sensitivity is the difference of two twins behind the same filter
+TWIN_SPREAD_LIMIT = 0.03
 
 # Band and hold of the start-up figure
 STARTUP_BAND = 0.01
@@ -61,7 +65,7 @@ def periods(times, values, level, start, end):
     return [(a, b - a) for a, b in zip(edges, edges[1:])]
 
 
-def steady_period(times, values, level, start, end, least_start=None, name="output"):
+def steady_period(times, values, level, start, end, least_start=None, name="output", limit=None):
     """Mean of the last three periods before end and their spread (fraction).
 
     The last three cycles must begin at or after least_start (the blanking) and
@@ -76,9 +80,10 @@ def steady_period(times, values, level, start, end, least_start=None, name="outp
     last = [period for _, period in cycles[-3:]]
     mean = sum(last) / 3
     spread = (max(last) - min(last)) / mean
-    if spread > SPREAD_LIMIT:
+    limit = SPREAD_LIMIT if limit is None else limit
+    if spread > limit:
         raise RingError(f"{name}: the last three periods differ by {spread:.2%}, more than "
-                        f"{SPREAD_LIMIT:.0%} ({', '.join(f'{p * 1e9:.2f}' for p in last)} ns)")
+                        f"{limit:.0%} ({', '.join(f'{p * 1e9:.2f}' for p in last)} ns)")
     return mean, spread
 
 
@@ -226,7 +231,8 @@ def ring_figures(columns, vdd):
         start, end = segment[mode]
         for ring in ("const", "t0", "t1", "t2") if twins else ("const",):
             values = columns[f"v(out_{ring})"]
-            period, spread = steady_period(times, values, level, start, end, start + BLANK, f"OUT_{ring.upper()} {mode}")
+            period, spread = steady_period(times, values, level, start, end, start + BLANK, f"OUT_{ring.upper()} {mode}",
+                                           SPREAD_LIMIT if ring == "const" else TWIN_SPREAD_LIMIT)
             figures[f"{mode}_{ring}_period_ns"] = period * 1e9
             figures[f"{mode}_{ring}_spread_pct"] = spread * 100
         figures[f"blank_{mode}_us"] = settle_after(times, columns["v(out_const)"], level, start, end, BLANK_BAND,

@@ -10,7 +10,6 @@ files this project cannot change.
 | tests/test_fault_map_runs.py::test_mirrored_flip_flop_is_protected_within_the_coarse_distance | The fault map places dfxtp_1 as drawn. With dfxtp_1 mirrored, which its LEF allows, the spot at (5.5, 1.0) um, 3.12 um from the photodiode's centre, flips Q with CLK 0, Q 0 at 100 ns and no alarm comes below the ceiling, inside the 4.449 um protected distance of the 1 um map at tt (design review FM1). | design review of the fault map, then this test |
 | ../shared/architecture.md 10.1 | The resistor table gives res_xhigh_po a temperature coefficient of about -1.5e-3/K. On libs.tech/combined as ngspice 45 evaluates it, the resistor has none: a 0.35 by 342 um res_xhigh_po with 0.9 V across it measures 2.5223, 2.5224 and 2.5223 MOhm at -40, 27 and 125 C at tt (`make monitor-headroom`), because the model's body resistance is an expression to which no tc1 or tc2 is applied; res_high_po does change (+0.51e-3/K). The PTAT output current therefore rises 1.67 times from -40 to 125 C (158.8 to 265.6 nA at tt, 1.8 V, `make monitor-bias`), not about 2.2 times. | the bias design, `make monitor-headroom` |
 | monitor bias, VRING against tt (architecture 10.2, D38) | VRING departs from its tt value at the same temperature and supply by -56.8 mV (sf, 125 C, 1.98 V) to +76.1 mV (fs, 125 C, 1.98 V), against the 8 mV of the plan. VRING is the constant current in a resistor, flat in temperature, and the CTAT half of that current is an NMOS Vgs that moves with the corner. A reference from resistor ratios and n U_T alone would not move with the corner but would be proportional to absolute temperature (about 0.9 V at -40 C for 1.45 V at 125 C), which the rings could not run from. Attempts: VRING from the PTAT current in res_xhigh_po (flat only if that resistor had the plan's temperature coefficient); from the constant current (this design). | `make monitor-bias` |
-| monitor bias, V_GN and V_GP against tt at 125 C | At 125 C on ff and fs the drives depart from tt by up to +12.1 mV (ff, V_GN, 1.98 V) and +23.5 mV (fs, V_GP, 1.98 V), while at -40 and 27 C they stay within -4.0 to +4.9 mV. The PTAT copies run 2 % high at fs, 125 C, where the fast lvt mirrors' source-gate voltage nears the sum of the mirror's and the cascode's saturation voltages. A longer mirror device (2/16 um) halved the error but stopped the regulator from starting at ss, -40 C in a .dc sweep. | `make monitor-bias` |
-| monitor bias start-up, signoff stretch row bias_settle (10 us) | The last output settles within 0.5 % 10.19 us after a 1 us supply ramp at fs, 125 C, 1.62 V (VRING, which overshoots to the supply while the core's current overshoots and then leaves dropout slowly). That leaves no time for the rings within the 10 us startup row of the whole monitor. A weaker start-up pull-down (L = 20 um) failed the operating point at t = 0 at ss; a faster OTA rang after a supply step. | `make monitor-bias`, `signoff run signoff/monitor.toml` |
+| monitor bias, V_GN and V_GP against tt (architecture 10.2: bounded like VRING, 8 mV, or trimmed at 27 C) | The drives are twice the constant current in res_xhigh_po, flat in temperature, and the constant current's CTAT half is an NMOS Vgs, so V_GN departs from tt by -31.0 mV (sf, 125 C, 1.98 V) to +43.4 mV (fs, 125 C, 1.98 V) and V_GP by -34.9 to +49.0 mV, about the same at every temperature. No trim is built. Attempts: PTAT drives (800 nA in the same resistors), within 5 mV at -40 and 27 C and +23.5 mV at 125 C, but their MODE p period reached 3 to more than 7 us at ss and sf, -40 C and their driven edge fell to about half the period at 125 C; drives from the constant current (this design). Both drives move the same way, so most of the shift cancels in the skew ratio; the design review (doc/design_review.rst RR4) measured the footer's current at V_GN +3.8 % at sf and -3.9 % at fs, -40 C. | `make monitor-bias`, the rings' scratch runs, design review |
 | ngspice 45, transient branch current of a 0 V source | In the bias's start-up transient the current of a 0 V meter in series with a footer diode read 73 nA and drifted by about 0.5 nA/us while the diode's own drain current stayed at 158.8 nA and its voltage was steady to 0.1 mV (tt, -40 C, 1.98 V, with and without uic). The transient benches read the diodes' drain currents (`@m...[id]`) instead; the .dc runs agreed with the device current. | start-up bench, first version |
 | ngspice 45 with signoff's start-up file, res_xhigh_po in .dc and .op | Under `set ngbehavior=hsa` a .dc sweep of the supply from 0 V through the bias gave 13 of 15 runs with 'out of range' errors from the resistor's expression and false states (VRING spread 2394 mV), and an .op at zero supply at ff, -40 C gave VREF = -2e8 V. The bias benches therefore step the supply in transients that start with every node at 0 V. | `signoff run signoff/monitor.toml --only spec`, first version of the bias bench |
