@@ -56,7 +56,7 @@ The findings are listed below with the case that fails, the fix and the test or 
      - S
      - optical_sensor and monitor sign-off at the locked corners. The flip-flop bench needs about 2 h over 45 runs and the 10 us trnoise run 16 s a run. The monitor rings have 84 to 92 transistors, not 30, and cost about 160 s a run.
      - Flip currents come from a .dc sweep, confirmed by two transients at plus and minus 2% on the weakest two pairs. The trnoise step is set by the calibration row. Monitor periods come from the last three cycles, with MODE changes and the 27 C trim inside one run and vdd 1.62 and 1.98 V only. Each bench gets a measured CPU budget and CI prints the time of each step.
-     - CI's printed step times and the CPU budget table of section 5. The flip-flop bench takes 11.4 CPU seconds a run in transients (45 runs, 8.5 CPU minutes), not .dc (D23). The noise bench takes 4.1 CPU seconds a run with 60 ps samples in its 0.5 us calibration run and 2 ns samples in its 10 us dark run. The sensor's three planted faults take 53 to 84 CPU seconds in a whole ``signoff run``, against the 5 minutes of the planted-faults step. The monitor is not built yet.
+     - CI's printed step times and the CPU budget table of section 6. The flip-flop bench takes 11.4 CPU seconds a run in transients (45 runs, 8.5 CPU minutes), not .dc (D23). The noise bench takes 4.1 CPU seconds a run with 60 ps samples in its 0.5 us calibration run and 2 ns samples in its 10 us dark run. The sensor's three planted faults take 53 to 84 CPU seconds in a whole ``signoff run``, against the 5 minutes of the planted-faults step. The monitor's benches are in the table of section 6.
    * - D6
      - The count resolution of the monitor uses up the temperature budget.
      - S
@@ -157,14 +157,14 @@ The findings are listed below with the case that fails, the fix and the test or 
      - The skew classes were named backwards for this kit.
      - M
      - fs is slow NMOS and fast PMOS in this kit, so a bench that took the truth from the names would fail or pass with the classes swapped.
-     - Not built yet for the monitor. The sensor's benches take no strength from a corner's name. They run every corner, and the sizing study records fs as the corner of the lowest 100 ns margin from measurement.
-     - a unit test of the saturation currents at each corner (not built yet)
+     - The monitor's classes are measured: ``taclight/monitor/classes.py`` takes the currents of the rings' starving devices at the mode drives of each corner, temperature and supply (D44) and classes a corner N-fast above 1.5 times tt's I_n / I_p and P-fast below 1/1.5. The sensor's benches take no strength from a corner's name. They run every corner, and the sizing study records fs as the corner of the lowest 100 ns margin from measurement.
+     - ``tests/test_monitor_class_truth.py`` over the 35 points of ``make monitor-ring``: sf is N-fast (1.90 to 4.78), fs P-fast (0.42 to 0.64), tt, ss and ff balanced (0.80 to 1.40), as the readout assumes; the ring's own period ratio leans the same way within a factor of 1.5.
    * - D23
      - The .dc search of flip currents fails at the cold corners.
      - S
      - dfxtp_1 at ff, 1.98 V and sf, 1.62 V, both at -40 C. Newton fails at almost every point of a .dc sweep of the junction current, and .dc reports flips that no transient confirms.
      - Every flip current comes from transients: a screening of every pair at 2 % below the least flip found so far, bisection of the pairs that flip there, and a confirmation at plus and minus 2 %. Flip is Q still changed 30 ns after the pulse.
-     - The flip-flop bench at every corner, temperature and supply in ``signoff run``. Its transient form costs 11.4 CPU seconds a run (section 5). The one .dc that remains, ``slave_hold.sp`` of the hand check, runs at tt, 27 C only. The laser's flip searches are transients too, each found flip confirmed at 2 % above and below (``benches/laser/flip_spot.py``).
+     - The flip-flop bench at every corner, temperature and supply in ``signoff run``. Its transient form costs 11.4 CPU seconds a run (section 6). The one .dc that remains, ``slave_hold.sp`` of the hand check, runs at tt, 27 C only. The laser's flip searches are transients too, each found flip confirmed at 2 % above and below (``benches/laser/flip_spot.py``).
    * - D24
      - The kit's flip-flop netlist has no junctions.
      - M
@@ -177,6 +177,12 @@ The findings are listed below with the case that fails, the fix and the test or 
      - A hold-out bias with an always-on pull-up on its start-up node stayed at 5 to 8 nA at 125 C at every corner after a 1 us supply ramp, and its CTAT loop oscillated between 79 and 1660 nA at tt, 27 C, 1.98 V.
      - The start-up senses the loop current (MS2, four copies of MN1) against a pull-up of three pfet_01v8 of 0.42/15 um and, while the loop is off, pulls both the PMOS gate line and the cascode gate low (MS1 and MS6). The first version pulled only the gate line and stayed at zero current at every corner, because the cascodes were held off. The CTAT loop has a 4/4 um gate capacitor on its high-impedance node.
      - ``benches/monitor/startup.sp`` with ``benches/monitor/settle_post.py``, which fails a run that ends in the leakage state (a current under 50 nA or VRING under 1 V) or has not settled. ``make monitor-bias`` ran it at every corner, temperature and supply: every run started, and the last output settled within 0.5 % after 6.78 to 10.19 us (fs, 125 C, 1.62 V, VRING). ``benches/monitor/supply_step.sp`` found no ringing after a 50 mV step at any point. The stretch rows bias_settle and bias_step_rings of ``signoff run signoff/monitor.toml`` run both on the schematic.
+   * - D26
+     - Starved rings follow the supply, and MODE n and p do not oscillate cleanly.
+     - S
+     - The hold-out's PTAT ring moved about 170 %/V while its current moved 7.5 %/V, and with a bypass switch on each stage MODE n and p jittered by 40 to 94 %.
+     - The rings run from VRING with their PMOS in an n-well on VRING, the starving devices next to the output and no bypass switch; the fully-on levels are VRING and VGND, not VPWR. The two rings are one cell. ``benches/monitor/ring.sp`` fails a run whose last three periods differ by more than 1 %, and checks Vds - Vdsat of stage 3's starving devices in every mode and the swing of the stage outputs.
+     - ``make monitor-ring`` at 35 points: last three periods within 0.64 %, saturation margins at least 0.40 V in MODE both and 0.088 V in the skew modes, full swing everywhere; the count ratio moves at most 0.26 % and the skew ratio 0.77 % from 1.62 to 1.98 V. The temperature_error and skew_margin rows wait for the readout.
    * - D29
      - The photodiode area was chosen after the sizes that depend on it.
      - S
@@ -213,6 +219,12 @@ The findings are listed below with the case that fails, the fix and the test or 
      - The hold-out's constant current was flat at tt and moved by about 0.02 %/K at sf and fs.
      - The constant current is one PTAT unit and two CTAT units, the CTAT current a Vgs across a res_xhigh_po resistor, with RC set for zero slope at tt, 27 C.
      - ``make monitor-bias``: the slope at 27 C, 1.8 V is -0.0024 %/K at tt and within -0.0049 to +0.0021 %/K at the other corners (doc/monitor.rst section 4). The temperature_error row waits for the readout.
+   * - D36
+     - A released gate rail settles too slowly for the skew.
+     - S
+     - Eight 4/16 um headers at 200 nA took about 5.5 us to settle to 1 % after MODE n released their rail.
+     - The rails are small (seven 0.5/8 or 1/4 um gates), the drives are 1.1 to 1.3 MOhm sources and the counter's user blanks 3 us after every MODE change (doc/monitor.rst section 6.5).
+     - ``benches/monitor/ring.sp`` judges the settling after each change on two-cycle means against 0.5 % and fails past 3 us: at most 2.42 us over 35 points; a count started at the blanking is off by at most 0.0005 %, one started at the change by up to -0.21 % (``make monitor-ring``).
    * - D37
      - The headroom at 1.62 V and -40 C needs low-threshold PMOS.
      - S
@@ -223,14 +235,32 @@ The findings are listed below with the case that fails, the fix and the test or 
      - VRING was bounded over the supply only.
      - S
      - A reference built on gate-source voltages reads about 50 mV high at ss.
-     - Not met. VRING is the constant current times a resistor, flat in temperature (1.383 V at tt, 27 C) so that the rings keep headroom at -40 C and dropout at 125 C and 1.62 V. Its CTAT half is an NMOS Vgs, so it departs from tt by -56.8 mV (sf, 125 C) to +76.1 mV (fs, 125 C). A reference from resistor ratios and n U_T alone does not move with the corner but is proportional to absolute temperature. The drives do not follow VRING's error (D41), and the rings issue must measure and, if needed, cut the reading's sensitivity to VRING.
-     - ``make monitor-bias`` (departures in doc/monitor_bias.csv); listed in ``tests/misses.md``
+     - Not met. VRING is the constant current times a resistor, flat in temperature (1.383 V at tt, 27 C) so that the rings keep headroom at -40 C and dropout at 125 C and 1.62 V. Its CTAT half is an NMOS Vgs, so it departs from tt by -56.8 mV (sf, 125 C) to +76.1 mV (fs, 125 C). A reference from resistor ratios and n U_T alone does not move with the corner but is proportional to absolute temperature. The drives do not follow VRING's error (D41). The rings measure the reading's sensitivity: the skew ratio moves at most 0.077 %/mV with VRING at the drives held, so 8 mV moves it by 0.62 % and the corner departure by up to about 6 %, which the class truth at each corner includes.
+     - ``make monitor-bias`` (departures in doc/monitor_bias.csv), ``make monitor-ring`` (skew_vring_pct_mv); listed in ``tests/misses.md``
    * - D41
      - Drives taken from a divider follow VRING.
      - S
      - At tt, -40 C the MODE p period moves about 1.5 %/mV of V_GP, so a divider across VRING moves the reading by -6 %.
-     - V_GN is 800 nA of PTAT current in a res_xhigh_po resistor to VGND, and V_GP the same current sunk through a res_xhigh_po resistor from VRING, the type of R1 that sets the current. Both are n U_T ln(K) times a resistor ratio.
-     - ``make hand-check`` compares V_GN and V_GP with their reference currents in their resistors at tt, 27 C, 1.8 V (ratios 0.9998 and 0.9987). ``make monitor-bias`` gives departures from tt of -4.0 to +4.9 mV at -40 and 27 C, and up to +23.5 mV at 125 C on ff and fs, where the fast lvt mirrors lose part of their cascode headroom; listed in ``tests/misses.md``.
+     - V_GN is twice the constant current in a res_xhigh_po resistor to VGND, and V_GP twice the constant current sunk through a res_xhigh_po resistor from VRING, the type of RV. A first version used 800 nA of PTAT current, but its MODE p ran 3 to more than 7 us a period at ss and sf, -40 C, and its driven edge fell to about half the period at 125 C (doc/monitor.rst section 1). The constant current's CTAT half moves both drives with the NMOS corner.
+     - ``make hand-check`` compares V_GN and V_GP with their reference currents in their resistors at tt, 27 C, 1.8 V (ratios 1.000 and 0.996). ``make monitor-bias`` gives departures from tt of -31.0 to +43.4 mV (V_GN) and -34.9 to +49.0 mV (V_GP), worst at 125 C on sf and fs; the MODE n and p periods move -0.38 to -0.68 and -0.13 to -1.02 %/mV with their own drive (``make monitor-ring``); listed in ``tests/misses.md`` and design review RR4.
+   * - D42
+     - The bench's time step quantises the periods.
+     - S
+     - At a 0.5 ns step and reltol 1e-3 the MODE n period locked to whole steps and the skew ratio read 1.87 % high.
+     - ``benches/monitor/ring.sp`` runs at reltol 1e-4 and a 0.5 ns step throughout, and ``make monitor-ring`` reruns it at tt, 27 C, 1.8 V with a 0.05 ns step and compares the skew ratio.
+     - Not met: 1.5841 against 1.5883, -0.27 % against the 0.1 % limit; the MODE p period is 0.25 % long at 0.5 ns. At 1 ns the design review saw a cycle-to-cycle scatter of 0.15 to 0.27 %. ``tests/test_monitor_ring_runner.py`` tests the comparison; listed in ``tests/misses.md``.
+   * - D43
+     - MODE n gauged the headers, not the footers.
+     - M
+     - With fully-on 2/2 um headers MODE n at sf, -40 C ran 7.5 % slower than tt although sf is N-fast.
+     - The header's W/L is four times the footer's, so that the fully-on device is several times stronger in each skew mode, and the drives are flat at about 0.75 and 0.85 V. The bench prints the driven share and each mode's sensitivity to its own drive and to VRING.
+     - ``make monitor-ring``: the driven edge is 0.75 to 0.87 of the MODE n period and 0.68 (fs, 125 C, 1.62 V) to 1.11 of the MODE p period; every point has a negative sensitivity to its own drive (-0.13 to -1.02 %/mV). ``make monitor-ring`` fails a share under 0.5.
+   * - D44
+     - The class truth of ff depended on which devices were measured.
+     - M
+     - At L = 0.15 um ff is 13.9 % N-leaning, and for long devices within 0.1 % of tt.
+     - The truth table takes only the starving devices MNF and MPH, read from the ring's netlist, at the drives and VRING measured at each point.
+     - ``tests/test_monitor_class_truth.py``; ff reads 0.80 to 0.95, balanced.
 
 Review of the fault map
 =======================
@@ -308,6 +338,78 @@ The fault map's method (split decks, strength grid, guesses, floors, figures and
      - none. The ceiling is 1 mA at g = 1, as doc/laser_model.rst states.
      - not applicable
 
+Review of the monitor rings
+===========================
+
+The rings, the monitor's top cell and the change of the drives to the constant current (commit 2e58039) were given to one reviewer with the monitor's requirements (architecture 10, the locked rows) and a description of the change. The reviewer read the netlists and benches and made ngspice runs of their own with the project's compose (one thread each, libs.tech/combined): the start-up bench at 35 points, the ring bench without its twins at 14 points, 10 fixed-seed mismatch samples at tt at -40, 27 and 125 C, and benches of their own for EN, a load step of the regulator, the cell without its bleed and the MODE p period at two time steps. The reviewer's tt, 27 C, 1.8 V run reproduced the change's figures (603.4 and 437.4 ns, start-up 5.66 us, 8.77 uA). The findings are listed below with what was done. RR1 to RR4 are not fixed in this change; they bind the readout's design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 27 25 15
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RR1
+     - The temperature reading misses 5 C at ss and ff after one trim at 27 C.
+     - S
+     - The reviewer fitted the tt curve of the count ratio (constant period over PTAT period) and trimmed each corner at 27 C, 1.8 V. With a gain trim: +5.68 C (ss, 125 C, 1.62 V), +5.31 C (ss, 125 C, 1.98 V), -5.42 and -5.49 C (ff, 125 C), -2.7 C (ss, -40 C), +3.1 C (ff, -40 C). With an offset trim the worst is -3.96 C (fs, 125 C, 1.62 V). The periods do not follow the currents: at tt the PTAT current rises 1.67 times from -40 to 125 C but its period falls 1.26 times, and the constant ring's period rises 14 % at a flat current. A fit T = K / I + t0 gives t0 of about 160 to 190 ns, about 40 % of the constant ring's period; the count ratio moves 0.22 %/K against the currents' 0.31 %/K.
+     - Not fixed. The starved edges must set the period: the internal node between a switch at the rail and a starving device at the output charges through the starving device to its gate voltage less a threshold, a charge that grows with the overdrive and does not scale with the current. A fix needs the stage redone (more load capacitance with more current, or less starving-device capacitance on the internal node) and must keep RR2's larger devices. The readout must also state which trim it uses.
+     - temperature_error row (pending); doc/monitor.rst section 6
+   * - RR2
+     - Mismatch takes the trimmed temperature error past 5 C.
+     - S
+     - Ten fixed-seed samples at tt (tt_mm), each trimmed at 27 C: untrimmed -8 to +21.7 C; after a gain trim worst +7.89 C (seed 9, 125 C), four of ten past 5 C, sigma about 3.9 C; after an offset trim worst +6.80 C. The kit's Avt is 10.9 mV um for the lvt PMOS and 5.5 mV um for the lvt NMOS, so a 1/4 um header has a sigma of 5.4 mV, and one mirror diode sets all seven stages' gates in MODE both.
+     - Not fixed. Larger mirror diodes and starving devices (at least four times the area, the PMOS most), several diodes in parallel and a common-centroid layout, with all 20 samples run again.
+     - temperature_error_mismatch row (pending)
+   * - RR3
+     - The ring reads fs at 125 C nearer the balanced corners than the currents do.
+     - S
+     - At fs, 125 C, 1.98 V the class truth (I_n / I_p at the drives against tt) is 0.635, P-fast, but the ring's period ratio gives 0.792 (2.918 against 2.311 at tt), inside a 1/1.5 bound. The header carries 2.55 uA in MODE p there, 7.7 times the design current, the period is 138 ns and the driven share 0.678. At ss, -40 C the ring reads 1.46, 2.5 % inside the 1.5 bound.
+     - Not fixed. The class of a corner is set by the starving devices' currents (D44) and the readout's boundaries, one pair a 10 C band, from the ring's own tt curve and separations (architecture 10.3). The drives may be lowered at 125 C so that the skew modes' currents stay within about twice that of MODE both.
+     - the class truth test; skew_margin row (pending)
+   * - RR4
+     - Both drives follow the NMOS corner, which takes most of the NMOS half out of the skew.
+     - M
+     - The footer current at V_GN against tt is +3.8 % at sf, -40 C and -3.9 % at fs, -40 C, and +4.2 % at fs, 125 C, where the NMOS is slow. The classes rest on the lvt PMOS's shift; the truth shrinks to 0.635 and 1.90 at 125 C.
+     - Not fixed. V_GN and V_GP from a corner-independent reference, or trimmed at 27 C (architecture 10.2). The trade against the PTAT drives is in doc/monitor.rst section 1.
+     - ``make monitor-bias`` departures; listed in ``tests/misses.md``
+   * - RR5
+     - A MODE change kicks VRING, and the regulator with the bleed is only moderately damped.
+     - M
+     - From MODE both to MODE n VRING dips to 1.003 V at tt, 27 C and to 0.857 V at ff, 125 C, 1.98 V, then overshoots to 1.68 V, and V_GN is knocked to 0.57 to 0.64 V. A 0.5 uA load step with the rings off rings at 1.9 MHz at fs, 125 C, 1.98 V (-108, +41, -15, +6 mV, about 30 degrees of phase margin). Without the bleed the decay is 0.75 a half cycle. The reviewer did not see the 770 kHz oscillation of the first version, which took the footers' fully-on level from VPWR.
+     - The count is blanked for 3 us after every MODE change, and ``benches/monitor/ring.sp`` holds every run to it (section 6). A regulator that takes tens of pF on VRING, and rail switches that break before they make, are not built.
+     - ``make monitor-ring`` (blank_us, count_error figures)
+   * - RR6
+     - The blanking check sat below the bench's time resolution.
+     - M
+     - At 1 ns steps the MODE p period scattered by 0.15 to 0.27 % from cycle to cycle (tt, -40 C, 1.62 V), and one cycle at +0.27 % after 6 us in band made the committed check report 8.87 us; at 0.1 ns the scatter was 0.024 % and the period 0.14 % shorter.
+     - Fixed. The ring bench runs at 0.5 ns, the blanking is judged on two-cycle means against 0.5 %, and the bench prints the error that the change leaves in a 1 ms count started after the blanking. The 0.05 ns comparison of D42 is part of ``make monitor-ring``.
+     - ``make monitor-ring``; ``tests/test_monitor_rings.py``
+   * - RR7
+     - EN powers nothing down, and the startup row is not measured from EN.
+     - M
+     - At tt, 27 C, 1.8 V the monitor draws 7.94 uA with EN low against 8.76 uA running; with the supply up, EN to both periods within 1 % took 0.46 and 0.63 us (reviewer's bench).
+     - Not fixed. EN stops the rings only, as doc/monitor.rst states. The start-up bench raises EN with the supply, which is the later of the two starts.
+     - startup row (from the supply ramp)
+   * - RR8
+     - The bench could pass a bad ring.
+     - M
+     - The edge share can exceed 1 (1.106 at sf, -40 C, MODE p), saturation was checked in MODE both only, the stage outputs' swing was not checked, and the 5 mV VRING step moved a period by about as much as the 1 ns scatter.
+     - Fixed except the first: saturation is checked on stage 3 in every mode, the swing of y2 to y5 must reach 95 % of VRING, and the VRING twin steps 20 mV. A share above 1 means the other edge crosses before its input and is kept as a figure; the limit is a share of at least 0.5.
+     - ``make monitor-ring``; ``tests/test_monitor_ring_runner.py``
+   * - RR9
+     - Counts fall below about 1000 in MODE p.
+     - M
+     - At sf, -40 C, 1.62 V the MODE p period is 1267 ns, 789 counts in 1 ms.
+     - Not fixed. The 1000 of architecture 10.5 is for the PTAT count of MODE both; a MODE p count of 789 resolves 0.13 %, against the skew row's 1 % margin.
+     - ``make monitor-ring`` periods
+
+The reviewer found no fault in the leakage of the off switches at 125 C, the level shifter and outputs (full swing near 50 % duty at all 35 start-up points), the start-up from the supply (at most 6.81 us), the supply current (at most 12.4 uA) or the lengths of the switches.
+
 Coverage status
 ===============
 
@@ -315,7 +417,7 @@ The optical sensor has its schematic, layout, LEF, Verilog model, the pulse, dar
 
 The laser model (doc/laser_model.rst) has its spot profile, junction map, decks and two single-spot benches, which ``make laser`` runs in ``make test``. The fault map (doc/fault_map.rst) runs on a 1 um grid at tt in ``make test`` and on the full grids with ``make fault-map``.
 
-Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29, D30 and D31 are covered by the tests and rows named above, D5 for the sensor's benches, and D18, whose figures came from libs.tech/ngspice, did not reproduce on libs.tech/combined. D1 and D15 are covered by the fault map as well. D25, D32, D34, D37 and D41 are covered for the monitor's bias by its benches on the schematic (``make monitor-bias``, ``make hand-check`` and the stretch rows of ``signoff run signoff/monitor.toml``); D38 is not met (VRING departs from tt by up to 76 mV), and D33 waits for a mismatch run. D5 for the monitor, D6 to D8, D14, D16, D17 and D20 to D22 wait for the parts not built yet (the monitor's rings and readout, and the reset policy). The review of the fault map's method is in section 3. D26 to D28, D35, D36, D39, D40 and D42 to D45 have no row in this table yet. The review cases of issue 7 are D13 to D17.
+Of the findings, D2 to D4, D9 to D13, D19, D23, D24, D29, D30 and D31 are covered by the tests and rows named above, D5 for the sensor's benches, and D18, whose figures came from libs.tech/ngspice, did not reproduce on libs.tech/combined. D1 and D15 are covered by the fault map as well. D25, D32, D34, D37 and D41 are covered for the monitor's bias by its benches on the schematic (``make monitor-bias``, ``make hand-check`` and the stretch rows of ``signoff run signoff/monitor.toml``), and D22, D26, D36, D43 and D44 for its rings by ``make monitor-ring``, the class truth test and the startup row on the schematic. D38 is not met (VRING departs from tt by up to 76 mV) and D42 is not met (the skew ratio is 0.27 % off a 0.05 ns run); D33 waits for a mismatch run (the review of the rings ran ten samples, RR2). D5 for the monitor, D6 to D8, D14, D16, D17, D20, D21 and D40 wait for the readout and the reset policy. The review of the fault map's method is in section 3 and that of the rings in section 4. D27, D28, D35, D39 and D45 have no row in this table yet. The review cases of issue 7 are D13 to D17.
 
 CPU budget per bench
 ====================

@@ -301,6 +301,21 @@ def test_a_period_settling_after_the_blanking_fails():
         rings.ring_figures(ring_columns(plans=plans), VDD)
 
 
+@pytest.mark.parametrize("limit, fails", [(rings.TWIN_SPREAD_LIMIT, False), (rings.SPREAD_LIMIT, True)])
+def test_a_spread_of_two_percent_passes_a_twin_and_fails_the_cell_ring(limit, fails):
+    times, values = out(listed(400.0, 400.0, 400.0, 400.0, 392.0, 400.0, 400.0), 2900)
+    if fails:
+        with pytest.raises(rings.RingError, match="differ by 2.0"):
+            rings.steady_period(times, values, VDD / 2, 0.0, 2.9e-6, limit=limit)
+    else:
+        assert rings.steady_period(times, values, VDD / 2, 0.0, 2.9e-6, limit=limit)[1] == pytest.approx(8 / (1192 / 3),
+                                                                                                           abs=1e-9)
+
+
+def test_the_twins_limit_is_three_percent_and_the_cells_one():
+    assert (rings.SPREAD_LIMIT, rings.TWIN_SPREAD_LIMIT) == (0.01, 0.03)
+
+
 def test_a_ring_that_does_not_swing_to_its_rails_is_seen():
     columns = ring_columns()
     columns["v(xdut.xrc.y4)"] = [0.1 + 0.8 * value for value in columns["v(xdut.xrc.y4)"]]

@@ -13,3 +13,4 @@ files this project cannot change.
 | monitor bias, V_GN and V_GP against tt (architecture 10.2: bounded like VRING, 8 mV, or trimmed at 27 C) | The drives are twice the constant current in res_xhigh_po, flat in temperature, and the constant current's CTAT half is an NMOS Vgs, so V_GN departs from tt by -31.0 mV (sf, 125 C, 1.98 V) to +43.4 mV (fs, 125 C, 1.98 V) and V_GP by -34.9 to +49.0 mV, about the same at every temperature. No trim is built. Attempts: PTAT drives (800 nA in the same resistors), within 5 mV at -40 and 27 C and +23.5 mV at 125 C, but their MODE p period reached 3 to more than 7 us at ss and sf, -40 C and their driven edge fell to about half the period at 125 C; drives from the constant current (this design). Both drives move the same way, so most of the shift cancels in the skew ratio; the design review (doc/design_review.rst RR4) measured the footer's current at V_GN +3.8 % at sf and -3.9 % at fs, -40 C. | `make monitor-bias`, the rings' scratch runs, design review |
 | ngspice 45, transient branch current of a 0 V source | In the bias's start-up transient the current of a 0 V meter in series with a footer diode read 73 nA and drifted by about 0.5 nA/us while the diode's own drain current stayed at 158.8 nA and its voltage was steady to 0.1 mV (tt, -40 C, 1.98 V, with and without uic). The transient benches read the diodes' drain currents (`@m...[id]`) instead; the .dc runs agreed with the device current. | start-up bench, first version |
 | ngspice 45 with signoff's start-up file, res_xhigh_po in .dc and .op | Under `set ngbehavior=hsa` a .dc sweep of the supply from 0 V through the bias gave 13 of 15 runs with 'out of range' errors from the resistor's expression and false states (VRING spread 2394 mV), and an .op at zero supply at ff, -40 C gave VREF = -2e8 V. The bias benches therefore step the supply in transients that start with every node at 0 V. | `signoff run signoff/monitor.toml --only spec`, first version of the bias bench |
+| `make monitor-ring`, the 0.05 ns comparison of the ring bench (D42) | At tt, 27 C, 1.8 V the skew ratio of `benches/monitor/ring.sp` at its 0.5 ns step is 1.5841 against 1.5883 with a 0.05 ns step, -0.27 % against the 0.1 % limit; the MODE p period is 0.25 % long at 0.5 ns. Attempts: a 1 ns step (the design review saw 0.15 to 0.27 % cycle-to-cycle scatter of the MODE p period and a 0.14 % longer period than at 0.1 ns); a 0.5 ns step (this run). A 0.1 ns step over the 35 points would take about four times the CPU of `make monitor-ring`. | `make monitor-ring`, `tests/test_monitor_ring_runner.py` |
