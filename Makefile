@@ -64,8 +64,8 @@ build/lef/%.lef: build/gds/%.gds taclight/export/lef.tcl
 # Only the last --tcl option takes effect, so all settings share one; cells/
 # is on the symbol path, so that a schematic places our own symbols. xschem
 # exits 0 even when a symbol is missing, so its output is checked. xschem
-# writes the schematic's absolute path on line 1; sed makes it relative so
-# that the netlist is the same in every checkout.
+# writes the absolute paths of the schematic and of every child; sed makes
+# them relative so that the netlist is the same in every checkout.
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch $(wildcard cells/*/*.sym cells/*/*.sch)
 	mkdir -p "$$HOME/.xschem" $(@D)
@@ -73,7 +73,7 @@ build/netlist/%.spice: cells/$$*/$$*.sch $(wildcard cells/*/*.sym cells/*/*.sch)
 	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	    -o $(@D) -N $(@F) $<
 	if grep -q 'IS MISSING' $@; then rm -f $@; exit 1; fi
-	sed -i '1s|^\*\* sch_path: $(CURDIR)/|** sch_path: |' $@
+	sed -i 's#^\*\* \(sch\|sym\)_path: $(CURDIR)/#** \1_path: #' $@
 
 sizes: $(GDS)
 	@for cell in $(CELLS); do cat build/$$cell.size; done
