@@ -142,7 +142,7 @@ monitor-bias: $(VENV)/ready build/netlist/monitor_bias.spice
 
 # monitor ring and start-up benches on the schematic at every corner, at -40, 27
 # and 125 C and both supply ends and at 27 C, 1.8 V, and one ring run with a
-# 0.05 ns step (about 6 CPU hours, an hour on 8 cores)
+# 0.05 ns step (about 4 CPU hours, 40 minutes on 8 cores)
 monitor-ring: $(VENV)/ready build/netlist/monitor.spice
 	status=0; $(PYTHON) -m taclight.monitor.ring --netlist build/netlist/monitor.spice --table doc/monitor_ring.csv \
 	    $(MONITOR_RING_FLAGS) || status=$$?; \

@@ -99,7 +99,7 @@ Nine targets rewrite committed study results and run outside CI:
     make fault-map       # 0.25 um fault map at tt and 1 um maps at sf, -40 C, 1.62 V and fs, 125 C, 1.98 V, with pictures
     make fault-map-benchmark  # six map spots in batches against one ngspice process a transient
     make monitor-bias    # monitor bias benches at every corner, temperature and supply into doc/monitor_bias.csv (about 5 CPU minutes)
-    make monitor-ring    # monitor ring and start-up benches at every corner into doc/monitor_ring.csv, and one 0.05 ns run (about 6 CPU hours)
+    make monitor-ring    # monitor ring and start-up benches at every corner into doc/monitor_ring.csv, and one 0.05 ns run (about 4 CPU hours)
 
 `make monitor-headroom` prints the source-gate voltages that made the bias
 use pfet_01v8_lvt.
