@@ -315,7 +315,7 @@ A ring holds 52 transistors, the top cell 28 besides, and the bias 66 devices.
 Oscillator characterisation
 ===========================
 
-``make monitor-ring`` (``taclight/monitor/ring.py``) runs ``benches/monitor/ring.sp`` and ``benches/monitor/startup.sp`` on the schematic netlist of ``monitor`` with the libs.tech/combined models, at the five process corners (ss with res and cap high, ff with res and cap low), at -40, 27 and 125 C at 1.62 and 1.98 V and at 27 C, 1.8 V, 70 runs, and one run of ring.sp at a 0.05 ns step at tt, 27 C, 1.8 V. It writes ``doc/monitor_ring.csv``, from which ``taclight/monitor/ring_tables.py`` renders the tables of this section and ``taclight/monitor/classes.py`` the class table of section 6.6. It fails if a run fails or if a figure misses its limit: start-up at most 10 us, each driven edge at least half of its mode's period, saturation margins of at least 0 V, the stage outputs swinging at least 95 % of VRING, and the 0.05 ns comparison within 0.1 %. The run took @@WALL@@ of wall time and @@CPU@@ of ngspice CPU on 8 cores, as it prints.
+``make monitor-ring`` (``taclight/monitor/ring.py``) runs ``benches/monitor/ring.sp`` and ``benches/monitor/startup.sp`` on the schematic netlist of ``monitor`` with the libs.tech/combined models, at the five process corners (ss with res and cap high, ff with res and cap low), at -40, 27 and 125 C at 1.62 and 1.98 V and at 27 C, 1.8 V, 70 runs, and one run of ring.sp at a 0.05 ns step at tt, 27 C, 1.8 V. It writes ``doc/monitor_ring.csv``, from which ``taclight/monitor/ring_tables.py`` renders the tables of this section and ``taclight/monitor/classes.py`` the class table of section 6.6. It fails if a run fails or if a figure misses its limit: start-up at most 10 us, each driven edge at least half of its mode's period, saturation margins of at least 0 V, the stage outputs swinging at least 95 % of VRING, and the 0.05 ns comparison within 0.1 %. One ring run takes 318.8 s and one start-up run 23.8 s of CPU at tt, 27 C, 1.8 V (``/usr/bin/time``), about 3.3 CPU hours for the 70 runs; the run behind the tables took 49 minutes of wall time on 8 cores shared with a ``signoff run``. That run ended with one miss, the 0.05 ns comparison (section 9).
 
 What these figures cover and what they do not: the schematic at the locked corners and supply ends with an ideal supply, the start-up and every mode of both rings, their blanking, drive and VRING sensitivities and the skew classes. They do not cover mismatch (no Monte Carlo run of the rings; the design review's ten samples are in doc/design_review.rst RR2), layout parasitics (no layout), the readout (no temperature or skew reading is made from the counts yet) or the libs.tech/ngspice model library.
 
@@ -443,7 +443,7 @@ The hold-out designs of architecture sections 10.1 and 10.2.1 broke in the cases
      - Not run by the project. The design review's ten samples read a trimmed temperature sigma of about 3.9 C (RR2).
    * - CPU
      - 0.5 to 3 s and 2.5 s per simulated us
-     - @@RINGCPU@@
+     - One ring run (38 us of the monitor and its three twin rings at a 0.5 ns step) takes 318.8 s of CPU, 8.4 s per simulated us, and one start-up run (16 us at reltol 1e-3) 23.8 s, at tt, 27 C, 1.8 V (``/usr/bin/time``).
 
 Open items
 ==========
