@@ -196,7 +196,7 @@ The supply current at 1.8 V from ``make monitor-bias`` (libs.tech/combined, ss w
 Top cell and rings
 ==================
 
-``monitor`` (``cells/monitor``, xschem schematic, symbol and netlist, no layout yet) holds the bias ``XBIAS``, two instances of one ring cell, ``XRP`` on the PTAT current and ``XRC`` on the constant current, a MODE decoder and a bleed resistor on VRING. ``monitor_ring`` (``cells/monitor_ring``) is the ring cell. Every device is a kit transistor or res_xhigh_po, and neither cell holds an ideal element. The netlist ``cells/monitor/monitor.spice`` holds the three subcircuits, and it is the one that ``signoff/monitor.toml`` loads.
+``monitor`` (``cells/monitor``, xschem schematic, symbol and netlist, no layout yet) holds the bias ``XBIAS``, two instances of one ring cell, ``XRP`` on the PTAT current and ``XRC`` on the constant current, a MODE decoder and a bleed resistor on VRING. ``monitor_ring`` (``cells/monitor_ring``) is the ring cell. Every device is a kit transistor or res_xhigh_po, and neither cell holds an ideal element. The netlist ``cells/monitor/monitor.spice`` holds the three subcircuits; ``signoff/monitor.toml`` names all three cells, so that the bias benches find ``monitor_bias``.
 
 Ports
 -----
