@@ -439,7 +439,7 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - pytest with coarse fault map
      - about 100 spots
      - 8 min
-     - The coarse map runs as its own step (next row). pytest took 154.4 s before the fault map: unit tests, the sensor decks on ideal stand-ins (36 runs), the flip-flop deck on five stand-ins, the noise deck on the schematic and two stand-ins, the gmin test (10 dark runs), the model testbench and the laser model's tests (17.9 s of it). The fault map's tests add about 84 s, measured on ``tests/test_fault_map_runs.py`` when it held five of its nine tests (dask cluster and local pool, opened photodiode, MD's drain, alarm against held state, one floor). The whole pytest step was not measured again. The monitor's tests (``tests/test_monitor_*.py``, 266 tests with one run of the bias bench and the class truth's 35 operating points) took 24.2 s of wall time and 126 s of CPU (``/usr/bin/time``, with other jobs sharing the cores). The whole pytest step took 268 s in a fresh-clone ``.ci/run``.
+     - The coarse map runs as its own step (next row). pytest took 154.4 s before the fault map: unit tests, the sensor decks on ideal stand-ins (36 runs), the flip-flop deck on five stand-ins, the noise deck on the schematic and two stand-ins, the gmin test (10 dark runs), the model testbench and the laser model's tests (17.9 s of it). The fault map's tests add about 84 s, measured on ``tests/test_fault_map_runs.py`` when it held five of its nine tests (dask cluster and local pool, opened photodiode, MD's drain, alarm against held state, one floor). The whole pytest step was not measured again. The monitor's tests (``tests/test_monitor_*.py``, 266 tests with one run of the bias bench and the class truth's 35 operating points) took 24.2 s of wall time and 126 s of CPU (``/usr/bin/time``, with other jobs sharing the cores). The whole pytest step took 198 s in a fresh-clone ``.ci/run``.
    * - coarse fault map (``make coarse-map``)
      - 75 spots of the 1 um grid at tt, 100 and 10 ns, 374 searches, 1009 transients
      - 8 min
@@ -459,7 +459,7 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - signoff monitor
      - 30 runs of about 60 s
      - 30 min
-     - The spec check took 503 s of wall time on eight cores in a fresh-clone ``.ci/run``: 15 runs of the bias bench, 30 each of the bias start-up and supply-step benches, and 110 runs of the whole monitor's start-up (``startup.sp``, the readout bench): 30 for the startup row's points and 80 for the samples of the two mismatch rows, which run although they cannot be met yet. One start-up run takes 23.8 s of CPU (tt, 27 C, 1.8 V, ``/usr/bin/time``), so the readout bench is about 44 CPU minutes, over the 30 minutes of this row and the 24 of the two mismatch rows below taken together only once the readout's own decks replace it. A whole ``signoff run signoff/monitor.toml`` took 4767 s of CPU (``/usr/bin/time``) while eight ring runs shared the cores. The faults check (three bias start-up runs on the patched copy) took 4 s of wall time.
+     - The spec check took 416 s of wall time on eight cores in a fresh-clone ``.ci/run`` (503 s in an earlier one): 15 runs of the bias bench, 30 each of the bias start-up and supply-step benches, and 110 runs of the whole monitor's start-up (``startup.sp``, the readout bench): 30 for the startup row's points and 80 for the samples of the two mismatch rows, which run although they cannot be met yet. One start-up run takes 23.8 s of CPU (tt, 27 C, 1.8 V, ``/usr/bin/time``), so the readout bench is about 44 CPU minutes, over the 30 minutes of this row and the 24 of the two mismatch rows below taken together only once the readout's own decks replace it. A whole ``signoff run signoff/monitor.toml`` took 4767 s of CPU (``/usr/bin/time``) while eight ring runs shared the cores. The faults check (three bias start-up runs on the patched copy) took 4 s of wall time.
    * - monitor mismatch
      - 40 skew samples of about 20 s
      - 14 min
@@ -479,8 +479,8 @@ The CPU time allowed for each step of CI is listed below. The measured values ar
    * - own layout checks
      - cell size, guard ring, diode perimeter, photodiode capacitance, the sensor's hand checks (three ``signoff extract`` and four ngspice runs), the laser flip on one junction (one search), the fault map's runner at two spots, the monitor bias's hand check (one run) and start-up check (three runs)
      - none in the plan
-     - 31.7 s before the fault map's check; ``make hand-check`` alone then took 64.6 s (50.9 s of wall time), not measured again as part of the step. The monitor bias's hand check took 2.0 s and its start-up check 5.1 s of CPU time (``/usr/bin/time``). The whole step took 51 s of wall time in a fresh-clone ``.ci/run`` with the rings in.
+     - 31.7 s before the fault map's check; ``make hand-check`` alone then took 64.6 s (50.9 s of wall time), not measured again as part of the step. The monitor bias's hand check took 2.0 s and its start-up check 5.1 s of CPU time (``/usr/bin/time``). The whole step took 54 s of wall time in a fresh-clone ``.ci/run`` with the rings in.
 
-The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` took 1118 s of wall time on the development machine (eight cores) with the monitor's rings in, as the script prints its steps (python environment 26 s, make all 8 s, pytest 268 s, make laser 26 s, make coarse-map 50 s, own checks 51 s, signoff 689 s, of which the monitor's spec check took 503 s); that run failed one test of the datasheet's tables, fixed before the next. The readout bench's mismatch samples make the monitor's step the largest, and on two cores CI would overrun 60 minutes (D20).
+The budgets of the plan (architecture section 13) add up to about 110 CPU minutes, about 55 minutes on two fully used cores, so the table must come down by a third before the monitor lands. CI must end within 60 minutes on a machine of two cores. A fresh-clone ``.ci/run`` of this change took 939 s of wall time on the development machine (eight cores) with the monitor's rings in, as the script prints its steps (python environment 21 s, make all 7 s, pytest 198 s, make laser 22 s, make coarse-map 53 s, own checks 54 s, signoff 584 s, of which the monitor's spec check took 416 s). The readout bench's mismatch samples make the monitor's step the largest, and on two cores CI would overrun 60 minutes (D20).
 
 Four sensor studies run outside CI and rewrite committed tables. ``make sizing`` took 52 CPU minutes (540 runs), ``make characterise`` 12.9 CPU minutes (135 runs), ``make flipflop-table`` 12.7 CPU minutes (46 runs of the flip-flop bench, one of them bisecting every pair) and ``make fault-sizing`` 50.4 CPU minutes (15 patched cells built and extracted, 675 pulse runs), all measured with ``/usr/bin/time``. ``make monitor-bias`` took 239.9 s of ngspice CPU time and 34.4 s of wall time for 135 runs of the bias, start-up and supply-step benches, as it prints. ``make monitor-ring`` runs 35 ring runs, 35 start-up runs and one ring run at a 0.05 ns step. One ring run (``benches/monitor/ring.sp``, 38 us with its three twin rings at a 0.5 ns step) takes 318.8 s of CPU and one start-up run 23.8 s at tt, 27 C, 1.8 V (``/usr/bin/time``), about 3.3 CPU hours for the 70 runs; the 0.05 ns run was not timed on its own. The run behind doc/monitor_ring.csv took 49 minutes of wall time while ``signoff run signoff/monitor.toml`` shared the cores, and was read again with ``--reuse`` (17.1 s) after the twins' spread limit changed. ``make fault-map`` took 107 CPU minutes (5790 s for the 0.25 um map at tt, 358.7 s at sf and 299.4 s at fs, as its bench prints) and ``make fault-map-benchmark`` 9.3 CPU minutes (doc/fault_map.rst section 7).
