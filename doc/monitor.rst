@@ -277,9 +277,9 @@ A stage is, from VRING down, a switch pfet_01v8 1/0.35 um, the header (starving 
 
 In MODE both the footers mirror MDN, a footer-sized diode fed by the bias's sourced copy (IPTAT_N or ICONST_N), and the headers mirror MDP, a header-sized diode on VRING drained by the sunk copy. The starving devices carry the bias current one to one.
 
-The starving devices are low-threshold devices. V_GN and V_GP are flat at about 0.75 and 0.85 V (section 1), so the overdrive of each stays near 0.3 V over temperature. The PMOS header has W/L = 1/4 against the footer's 0.5/8, four times the footer's, because the PMOS carries about a third of the NMOS current per square: in each skew mode the fully-on device is then several times stronger than the driven one, and the driven edge takes 81 to 89 % of the period (section 6.3). The switches are standard-threshold. With low-threshold switches a stage at fs, 125 C in MODE n could not pull its output down: the off switch, 70 mV from VRING, passed the footer's whole 0.5 uA, and the ring stopped at a DC point with every output near 1.26 V (a scratch DC run of one stage). That is the stop that the second hold-out saw at fs, 125 C.
+The starving devices are low-threshold devices. V_GN and V_GP are flat at about 0.75 and 0.85 V (section 1), so the overdrive of each stays near 0.3 V over temperature. The PMOS header has W/L = 1/4 against the footer's 0.5/8, four times the footer's, because the PMOS carries about a third of the NMOS current per square: in each skew mode the fully-on device is then several times stronger than the driven one, and the driven edge takes 0.75 to 0.87 of the MODE n period and 0.68 to 1.11 of the MODE p period (``make monitor-ring``, section 6.3). The switches are standard-threshold. With low-threshold switches a stage at fs, 125 C in MODE n could not pull its output down: the off switch, 70 mV from VRING, passed the footer's whole 0.5 uA, and the ring stopped at a DC point with every output near 1.26 V (a scratch DC run of one stage). That is the stop that the second hold-out saw at fs, 125 C.
 
-Fully on means GN at VRING and GP at VGND. A first version took GN to VPWR, and MODE p then followed the supply by 3.6 % over 1.62 to 1.98 V at tt, 27 C, because the fully-on footer, about 15 % of the period, followed its gate (a scratch run). The rail switches are 0.42/0.5 um transmission gates to MDN, MDP, V_GN and V_GP, and single 0.42/0.5 um devices for the fully-on levels. Every switch of the cell is at least 0.25 um long.
+Fully on means GN at VRING and GP at VGND. A first version took GN to VPWR, and MODE p then followed the supply by 3.6 % over 1.62 to 1.98 V at tt, 27 C, because the fully-on footer, about 15 % of the period, followed its gate (a scratch run of the ring, not kept). The rail switches are 0.42/0.5 um transmission gates to MDN, MDP, V_GN and V_GP, and single 0.42/0.5 um devices for the fully-on levels. Every switch of the cell is at least 0.25 um long.
 
 The output takes stage 7 through two 0.42 um inverters on VRING to a cross-coupled level shifter (nfet 0.84/0.15, pfet 0.42/0.5) on VPWR and an output inverter (pfet 1.68/0.15, nfet 0.84/0.15), so that OUT swings from VGND to VPWR at every supply.
 

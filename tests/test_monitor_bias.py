@@ -198,3 +198,8 @@ def test_bias_bench_at_tt_27_c_1v8(root, tmp_path):
     assert 0.74 <= figures["vgn_v"] <= 0.76 and 0.84 <= figures["vgp_v"] <= 0.86
     assert abs(figures["iptat_supply_pct_v"]) < 2 and abs(figures["iconst_supply_pct_v"]) < 2
     assert figures["vring_supply_mv"] < 8
+
+
+def test_misses_refuse_an_unknown_sense():
+    with pytest.raises(bias.BiasError, match="not abs, max or min"):
+        bias.misses([{"process": "tt", "temp": 27, "vdd": 1.8, "x": 1.0}], (("x", "above", 0.0),))

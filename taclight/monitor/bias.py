@@ -149,10 +149,13 @@ def misses(rows, limits=LIMITS):
             if name not in row:
                 raise BiasError(f"no figure {name} at {row['process']}, {row['temp']} C, {row['vdd']} V")
             value = row[name]
-            past = abs(value) > limit if sense == "abs" else value > limit
+            if sense not in ("abs", "max", "min"):
+                raise BiasError(f"limit of {name} has the sense '{sense}', not abs, max or min")
+            past = {"abs": abs(value) > limit, "max": value > limit, "min": value < limit}[sense]
             if past:
+                bound = {"abs": "|x| at most", "max": "x at most", "min": "x at least"}[sense]
                 found.append(f"{name} = {value:.4g} at {row['process']}, {row['temp']} C, {row['vdd']} V "
-                             f"({'|x|' if sense == 'abs' else 'x'} at most {limit:g})")
+                             f"({bound} {limit:g})")
     return found
 
 

@@ -20,7 +20,6 @@ supply end. The sizes are read from the committed ring netlist.
 import csv
 import os
 import re
-import subprocess
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -115,27 +114,23 @@ Vdp  dp  0 {half}
 XP   dp  gp r r {header[0]} W={header[1]} L={header[2]} nf=1
 .control
 op
-print -i(Vdn) i(Vdp)
+let i_n = -i(Vdn)
+let i_p = i(Vdp)
+print i_n i_p
 .endc
 .end
 """
 
 
 def currents(job):
-    """Pool worker: (key, deck text) to (key, (I_n, I_p))."""
+    """Pool worker: (key, deck text) to (key, (I_n, I_p)), run by the project's bench runner."""
     key, text = job
     with tempfile.TemporaryDirectory() as folder:
-        Path(folder, "run.sp").write_text(text)
         try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                    env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except FileNotFoundError:
-            raise ClassError("ngspice is not on PATH") from None
-    n = re.search(rf"-i\(vdn\)\s*=\s*({NUMBER})", result.stdout)
-    p = re.search(rf"i\(vdp\)\s*=\s*({NUMBER})", result.stdout)
-    if result.returncode != 0 or not (n and p):
-        raise ClassError(f"{key}: the operating point gave no currents (ngspice exit {result.returncode})")
-    return key, (float(n[1]), float(p[1]))
+            figures = bench.run(text, folder, ("i_n", "i_p"))
+        except bench.BenchError as error:
+            raise ClassError(f"{key}: {error}") from None
+    return key, (figures["i_n"], figures["i_p"])
 
 
 def truth(drives, netlist, workers=None, pdk_root=None):

@@ -133,16 +133,11 @@ def fine_check(rows, fine, limit=FINE_LIMIT):
 
 
 def misses(rows, limits=LIMITS):
-    found = []
-    for name, sense, limit in limits:
-        for row in rows:
-            if name not in row:
-                raise RingRunError(f"no figure {name} at {row['process']}, {row['temp']} C, {row['vdd']} V")
-            value = row[name]
-            if (sense == "max" and value > limit) or (sense == "min" and value < limit):
-                found.append(f"{name} = {value:.4g} at {row['process']}, {row['temp']} C, {row['vdd']} V "
-                             f"({'at most' if sense == 'max' else 'at least'} {limit:g})")
-    return found
+    """Lines naming every figure past its limit (bias.misses with the ring's limits)."""
+    try:
+        return bias.misses(rows, limits)
+    except bias.BiasError as error:
+        raise RingRunError(str(error)) from None
 
 
 def main(argv=None):
