@@ -261,6 +261,12 @@ The findings are listed below with the case that fails, the fix and the test or 
      - At L = 0.15 um ff is 13.9 % N-leaning, and for long devices within 0.1 % of tt.
      - The truth table takes only the starving devices MNF and MPH, read from the ring's netlist, at the drives and VRING measured at each point.
      - ``tests/test_monitor_class_truth.py``; ff reads 0.80 to 0.95, balanced.
+   * - D45
+     - Three datasheet statements false or missing.
+     - M
+     - OUT_PTAT stops high in MODE n and p; near threshold the model outlasts the cell; a sensor armed at power-up alarms in the dark.
+     - Datasheets and model comment corrected.
+     - Documents only.
 
 Review of the fault map
 =======================

@@ -221,7 +221,7 @@ The ports of ``monitor`` are listed below in netlist order.
      - high with MODE_N low selects MODE p; both low or both high select MODE both
    * - OUT_PTAT
      - out
-     - PTAT oscillator, full swing on VPWR; runs in MODE both only, held low otherwise
+     - PTAT oscillator, full swing on VPWR; runs in MODE both only, held high otherwise
    * - OUT_CONST
      - out
      - constant-current oscillator, full swing on VPWR, in every mode
@@ -363,7 +363,7 @@ Both oscillators run within 1 % of their final periods 4.60 us (ff, -40 C, 1.98 
 Instructions to the counter's user
 ----------------------------------
 
-Count rising edges of OUT_PTAT and OUT_CONST over 1 ms. After EN rises or the supply comes up, wait 10 us before the first count. After every change of MODE_N or MODE_P, discard the first 3 us. MODE n and MODE p give a count on OUT_CONST only; OUT_PTAT is held low in those modes. The skew reading is the MODE n count of OUT_CONST over its MODE p count, inverted to a period ratio, against the tt curve at the temperature read in MODE both. EN low stops both oscillators but not the bias, which draws about 7.9 uA at tt, 27 C, 1.8 V with the bleed (design review RR7) whenever VPWR is up.
+Count rising edges of OUT_PTAT and OUT_CONST over 1 ms. After EN rises or the supply comes up, wait 10 us before the first count. After every change of MODE_N or MODE_P, discard the first 3 us. MODE n and MODE p give a count on OUT_CONST only; OUT_PTAT is held high in those modes, and both outputs are held high while EN is low. The skew reading is the MODE n count of OUT_CONST over its MODE p count, inverted to a period ratio, against the tt curve at the temperature read in MODE both. EN low stops both oscillators but not the bias, which draws about 7.9 uA at tt, 27 C, 1.8 V with the bleed (design review RR7) whenever VPWR is up.
 
 Skew class truth
 ----------------

@@ -63,7 +63,7 @@ The ports follow the kit's conventions.
      - Meaning
    * - EN_B
      - input
-     - active-low enable. High resets SN to ground and holds ALARM_B high, low arms the sensor.
+     - active-low enable. High resets SN to ground and holds ALARM_B high, low arms the sensor. Must be high while the supply comes up.
    * - ALARM_B
      - output
      - low while light has raised SN above the inverter trip point
@@ -78,6 +78,8 @@ Operation
 =========
 
 While EN_B is high, MD holds SN at ground. When EN_B falls, SN is left about 80 to 115 mV below ground by the coupling of the EN_B edge through MD and MS (pulse bench on the extracted cell, every corner of ``signoff run signoff/optical_sensor.toml``). Light on the MS source junction drives a photocurrent from VPB into SN. When SN passes the trip point of the inverter, ALARM_B falls.
+
+Hold EN_B high while the supply comes up, and clear the alarm latch after that first reset. A sensor armed during the supply ramp is not reset: SN follows the ramp and ALARM_B can fall in the dark.
 
 MS has its gate on EN_B, so it conducts in weak inversion while the sensor is armed. After the light stops it pulls SN back below the trip point, and ALARM_B rises by itself, from about 0.1 us after a 100 ns pulse at hot, fast corners to more than 1 ms at sf, -40 C (``make characterise``, section 6). **ALARM_B must therefore set an asynchronous latch in the protected logic**, a set-reset latch or the asynchronous set of a flip-flop. Sampling ALARM_B at the next reset is not enough, because a strike early in the reset period has usually cleared by then.
 
@@ -342,7 +344,7 @@ The flip current is also set against the saturation current of one device that h
 Verilog model
 =============
 
-``cells/optical_sensor/optical_sensor.v`` models the reset, the alarm and its self-recovery. ALARM_B is 1 while EN_B is 1. A testbench strikes the cell with the task ``dut.light(duration_ns)``. With EN_B at 0, ALARM_B falls at once and stays low for the light's duration plus ``TAIL_NS``, then rises by itself, or at once when EN_B rises. A light still on when EN_B falls raises the alarm at that moment, and a strike while EN_B is 1 does nothing. ``TAIL_NS`` defaults to 6.542 ns, the shortest tail of the characterisation, so the model never holds an alarm longer than the cell. An unknown EN_B gives an unknown ALARM_B, and with ``USE_POWER_PINS`` so do unpowered rails.
+``cells/optical_sensor/optical_sensor.v`` models the reset, the alarm and its self-recovery. ALARM_B is 1 while EN_B is 1. A testbench strikes the cell with the task ``dut.light(duration_ns)``. With EN_B at 0, ALARM_B falls at once and stays low for the light's duration plus ``TAIL_NS``, then rises by itself, or at once when EN_B rises. A light still on when EN_B falls raises the alarm at that moment, and a strike while EN_B is 1 does nothing. ``TAIL_NS`` defaults to 6.542 ns, the shortest tail of the characterisation, so that, for the specified strikes (100 ns of 0.5 uA, 10 ns of 2 uA), the model never holds an alarm longer than the cell. Near the threshold the cell's alarm starts later and ends sooner than the model's, and a strike below the threshold raises no alarm in the cell. An unknown EN_B gives an unknown ALARM_B, and with ``USE_POWER_PINS`` so do unpowered rails.
 
 ``benches/optical_sensor/model_tb.v`` runs reset, arm, a 100 ns strike and a 10 ns strike, each read 2 us later, overlapping strikes, a reset during an alarm and a re-arm under light. ``tests/test_verilog.py`` runs it with Icarus and requires that a model holding the alarm until reset, and one with a fixed 100 ns alarm, both fail.
 

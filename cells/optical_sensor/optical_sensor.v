@@ -21,7 +21,10 @@ module optical_sensor (EN_B, ALARM_B, VPWR, VGND, VPB, VNB);
     // Time ALARM_B stays low after the light ends, in ns. The default is the
     // shortest tail_ns of doc/optical_sensor_characterisation.csv (the
     // recovery bench on the extracted cell at every corner, temperature and
-    // supply), so the model never holds an alarm longer than the cell can.
+    // supply), so that, for the specified strikes (100 ns of 0.5 uA, 10 ns of
+    // 2 uA), the model never holds an alarm longer than the cell. Near the
+    // threshold the cell's alarm starts later and ends sooner than the
+    // model's, and a strike below the threshold raises no alarm in the cell.
     parameter real TAIL_NS = 6.542;
 
     // -------------------------------------------------------------------------
